@@ -1,0 +1,20 @@
+stab_decaying: the same step at the highest typical code whose ringing decays, 1 us (transistors)
+.include cells/lanvara.spice
+.include benches/fixture.spice
+.include benches/held_codes.spice
+.options method=gear reltol=1e-4
+
+* A slow relaxation below the band can hide under RF oscillation at the top code, so it is
+* also looked for here, where the filter rings down and the negative resistance stays linear.
+Vdd vdd 0 {vdd}
+Vin emfp 0 pwl(0 0 1n 0 1.05n 10m)
+Ein emfn 0 emfp 0 -1
+XF vdd emfp emfn outp outn fixture_filter code={best_code} band={q20_band} vtune={q20_vtune}
+
+.control
+tran 10p 1u 0 20p
+linearize v(xf.xdut.xc.xn.dp) v(xf.xdut.xc.xn.dn)
+let drain = v(xf.xdut.xc.xn.dp) - v(xf.xdut.xc.xn.dn)
+wrdata stab.txt drain
+.endc
+.end

@@ -1,0 +1,14 @@
+* Lanvara core: gyrator, negative resistance and varactors on one drawn cell
+.subckt lanvara_core vdd vss xp xn q0 q1 q2 q3 q4 q5 b0 b1 vtune ibias
+
+XG vdd vss xp xn yp yn ibias gyrator
+XN vdd vss yp yn q0 q1 q2 q3 q4 q5 ibias negr
+XV vss yp yn b0 b1 vtune varbank
+
+* estimated wire loads until the core is drawn
+XWxp xp vss cparasitic c=8f
+XWxn xn vss cparasitic c=8f
+XWyp yp vss cparasitic c=8f
+XWyn yn vss cparasitic c=8f
+XWib ibias vss cparasitic c=3f
+.ends lanvara_core

@@ -1,0 +1,1 @@
+"""Lanvara measurements, trim searches and benches."""

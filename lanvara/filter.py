@@ -1,0 +1,123 @@
+"""The whole filter in its bench fixture, simulated through ngspice."""
+import numpy as np
+
+from . import measure
+from .measure import MeasurementError
+from .spice import SimulationError
+
+SWEEP = "ac dec 2000 1.2e9 4.5e9"
+EMF = 1e-3          # per side, so the differential emf is twice this
+BURST = 5e-9
+SETTLE = 3e-9
+
+
+def fixture(vdd, source="Vin emfp 0 dc 0 ac 0.5", offset=0.0):
+    pins = []
+    for k in range(6):
+        pins.append(f"Vq{k} ql{k} 0 dc 0\nXpq{k} ql{k} q{k} fixture_pin")
+    return f"""Vdd vdd 0 dc {vdd}
+XR vdd iref fixture_reference
+{source}
+Ein emfn 0 emfp 0 -1
+XS emfp emfn inp inn fixture_source offset={offset}
+XDUT vdd 0 inp inn outp outn iref q0 q1 q2 q3 q4 q5 b0 b1 vtune lanvara
+XMp vdd 0 outp fixture_mixer
+XMn vdd 0 outn fixture_mixer
+{chr(10).join(pins)}
+Vb0 bl0 0 dc 0
+Xpb0 bl0 b0 fixture_pin
+Vb1 bl1 0 dc 0
+Xpb1 bl1 b1 fixture_pin
+Vvt vtl 0 dc 0
+Xpvt vtl vtune fixture_pin
+"""
+
+
+def alters(setting, vdd):
+    lines = [f"alter vq{k} dc = {vdd if (setting.code >> k) & 1 else 0}" for k in range(6)]
+    lines.append(f"alter vb0 dc = {vdd if setting.band & 1 else 0}")
+    lines.append(f"alter vb1 dc = {vdd if setting.band & 2 else 0}")
+    lines.append(f"alter vvt dc = {setting.vtune:.6f}")
+    return lines
+
+
+class Filter:
+    def __init__(self, context):
+        self.context = context
+        self.vdd = context.vdd
+
+    def _ac(self, settings, sweeps):
+        control = [".control"]
+        for index, (setting, sweep) in enumerate(zip(settings, sweeps)):
+            control += alters(setting, self.vdd)
+            control += [sweep, "let h = v(outp) - v(outn)", f"wrdata ac{index}.txt real(h) imag(h)",
+                        "destroy all"]
+        control.append(".endc")
+        folder, _ = self.context.run("ac", fixture(self.vdd) + "\n".join(control))
+        return [measure.load_ac(folder / f"ac{index}.txt") for index in range(len(settings))]
+
+    def measure(self, settings):
+        """Resonance for each setting, from one dense sweep each (0.12% steps)."""
+        responses = self._ac(settings, [SWEEP] * len(settings))
+        results = [measure.resonance(f, h) for f, h in responses]
+        for setting, result in zip(settings, results):
+            self.context.note(f"ac band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
+                              f"f0 {result.f0 / 1e9:.4f} GHz Q {result.q:.2f} fit {result.q_fit:.2f}")
+        return results
+
+    def ring(self, setting, frequency):
+        """Ringing decay over 20 ns after a short burst at `frequency`."""
+        step = 1 / frequency / 20
+        times = np.arange(0, BURST + step / 2, step)
+        values = EMF * np.sin(2 * np.pi * frequency * times)
+        points = " ".join(f"{t:.5e} {v:.5e}" for t, v in zip(times, values))
+        points += f" {BURST + step:.5e} 0"
+        source = f"Vin emfp 0 dc 0 pwl({points})"
+        stop = BURST + SETTLE + 20e-9 + 1e-9
+        control = [".control", *alters(setting, self.vdd),
+                   f"tran 2p {stop:.4e} 0 5p",
+                   "linearize v(outp) v(outn)",
+                   "let h = v(outp) - v(outn)", "wrdata ring.txt h", ".endc"]
+        folder, _ = self.context.run("ring", fixture(self.vdd, source) + "\n".join(control))
+        table = measure.load_table(folder / "ring.txt", 2)
+        decay = measure.ring_decay_db(table[:, 0], table[:, 1], frequency, BURST + SETTLE)
+        self.context.note(f"ring band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
+                          f"{decay:.2f} dB over 20 ns")
+        return decay
+
+    def noise_figure(self, setting, frequency):
+        offset = 16.85 - self.context.temp
+        control = [".control", *alters(setting, self.vdd),
+                   f"noise v(outp,outn) vin lin 1 {frequency:.6e} {frequency:.6e}",
+                   "setplot noise1", "let inoise = inoise_spectrum[0]",
+                   'echo "inoise = $&inoise"', ".endc"]
+        _, figures = self.context.run("noise", fixture(self.vdd, offset=offset) + "\n".join(control))
+        if "inoise" not in figures:
+            raise SimulationError("noise run printed no input noise")
+        return measure.noise_figure_db(figures["inoise"], 100.0, emf_per_input=2.0)
+
+    def two_tone(self, setting, wanted=2.44e9, unwanted=2.20e9, settle=25e-9, window=25e-9):
+        """Selectivity and gain from equal tones at the input; window holds whole periods of both."""
+        source = (f"Vin emfp mid dc 0 sin(0 {EMF} {wanted})\n"
+                  f"Vin2 mid 0 dc 0 sin(0 {EMF} {unwanted})")
+        stop = settle + window
+        control = [".control", *alters(setting, self.vdd),
+                   f"tran 2p {stop:.4e} 0 5p",
+                   "linearize v(outp) v(outn)",
+                   "let h = v(outp) - v(outn)", "wrdata tones.txt h", ".endc"]
+        folder, _ = self.context.run("tones", fixture(self.vdd, source) + "\n".join(control))
+        table = measure.load_table(folder / "tones.txt", 2)
+        keep = table[:, 0] >= settle - 1e-15
+        t, v = table[keep, 0], table[keep, 1]
+        count = int(round(window / (t[1] - t[0])))
+        if t.size < count:
+            raise MeasurementError("tone record shorter than its window")
+        t, v = t[:count], v[:count]
+        selectivity = measure.selectivity_db(t, v, wanted, unwanted)
+        gain = 20 * np.log10(measure.tone_amplitude(t, v, wanted) / (2 * EMF))
+        self.context.note(f"tones band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
+                          f"selectivity {selectivity:.2f} dB gain {gain:.2f} dB")
+        return selectivity, gain
+
+
+__all__ = ["Filter", "MeasurementError", "SimulationError"]

@@ -1,0 +1,148 @@
+"""Figures from what a deck bench wrote in its run folder.
+
+    python3 -m lanvara.post KIND [FOLDER]
+FOLDER defaults to $SIGNOFF_DIR. Exits non-zero when a file is missing or garbled.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasurementError
+
+F0 = 2.44e9
+BURST_END = 12 / F0     # the held-code decks burst for 12 periods
+RAMP_END = 100e-9       # the startup deck's supply ramp
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def resonance(folder):
+    f, h = measure.load_ac(folder / "ac.txt")
+    result = measure.resonance(f, h)
+    say("q", result.q)
+    say("q_fit", result.q_fit)
+    say("f0_ghz", result.f0 / 1e9)
+
+
+def ring(folder):
+    table = measure.load_table(folder / "ring.txt", 2)
+    say("ring_decay_db", measure.ring_decay_db(table[:, 0], table[:, 1], F0, BURST_END + 3e-9))
+
+
+def held(folder):
+    """Held codes checked without mismatch: f0 on target, Q at its intended step."""
+    results = {}
+    for name in ("q20_below", "q20", "q20_above", "q40_below", "q40"):
+        f, h = measure.load_ac(folder / f"{name}.txt")
+        results[name] = measure.resonance(f, h)
+    for name in ("q20", "q40"):
+        say(f"{name}_f0_err_mhz", abs(results[name].f0 - F0) / 1e6)
+    step = (results["q20_above"].q - results["q20_below"].q) / 2
+    if step <= 0:
+        raise MeasurementError("Q does not rise with the code around the held Q = 20 code")
+    say("q20_step_err", abs(results["q20"].q - 20) / step)
+    say("q20_q", results["q20"].q)
+    say("q40_q", results["q40"].q if results["q40"].stable else -results["q40"].q)
+    say("q40_below_q", results["q40_below"].q)
+
+
+def period_average(t, v, frequency=F0):
+    """Mean of v over each whole period."""
+    period = 1 / frequency
+    count = int((t[-1] - t[0]) / period)
+    edges = t[0] + period * np.arange(count + 1)
+    index = np.searchsorted(t, edges)
+    return np.array([v[a:b].mean() for a, b in zip(index[:-1], index[1:]) if b > a])
+
+
+def low_frequency_swing(folder, start):
+    """Peak-to-peak of the negative resistance's drain difference, averaged over each RF period."""
+    table = measure.load_table(folder / "stab.txt", 2)
+    t, v = table[:, 0], table[:, 1]
+    keep = t >= start(t)
+    averaged = period_average(t[keep], v[keep])
+    if averaged.size < 10:
+        raise MeasurementError("stab.txt: too few periods")
+    say("lf_pp_mv", (averaged.max() - averaged.min()) * 1e3)
+
+
+def stab(folder):
+    low_frequency_swing(folder, lambda t: t[-1] - 100e-9)
+
+
+def stab_long(folder):
+    """Largest swing once the step's own ringing is over (after 200 ns)."""
+    low_frequency_swing(folder, lambda t: 200e-9)
+
+
+def headroom_mv(path):
+    """Smallest Vds - Vdsat over the IP's conducting MOS devices in a 'show all' listing.
+
+    Skipped: the DAC's drain switches (triode by design) and the bench's mixer switches.
+    """
+    devices = {}
+    columns = None
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            columns = words[1:]
+        elif columns and words[0] in ("ids", "vds", "vdss") and len(words) == len(columns) + 1:
+            for name, value in zip(columns, words[1:]):
+                devices.setdefault(name, {})[words[0]] = float(value)
+    margins = [abs(d["vds"]) - abs(d["vdss"]) for name, d in devices.items()
+               if {"ids", "vds", "vdss"} <= d.keys() and abs(d["ids"]) > 1e-6
+               and ".xn.xk" not in name and "xf.xm" not in name]
+    if not margins:
+        raise MeasurementError(f"{path}: no MOS operating points")
+    return min(margins) * 1e3
+
+
+def startup(folder):
+    """Settling of every bias node after the supply ramp, and the final common modes.
+
+    Columns: x and y common modes, output common mode, vcm, vbuf and the three bias lines.
+    Each node is averaged over blocks of ten RF periods before it is judged.
+    """
+    table = measure.load_table(folder / "startup.txt", 16)
+    t_all = table[:, 0]
+    if t_all[-1] < RAMP_END + 1e-6:
+        raise MeasurementError("record ends too soon after the ramp")
+    nodes = np.stack([period_average(t_all, table[:, 2 * k + 1], F0 / 10) for k in range(8)], axis=1)
+    t = period_average(t_all, t_all, F0 / 10)
+    final = nodes[t >= t[-1] - 100e-9].mean(axis=0)
+    outside = np.any(np.abs(nodes - final) > 0.01 * np.abs(final), axis=1)
+    last_out = t[outside].max() if outside.any() else t[0]
+    start = 0.9 * RAMP_END
+    say("settle_us", max(last_out - start, 0.0) * 1e6)
+    say("xcm_v", final[0])
+    say("ycm_v", final[1])
+    say("headroom_mv", headroom_mv(folder / "operating.txt"))
+
+
+KINDS = {"resonance": resonance, "ring": ring, "held": held, "stab": stab, "stab_long": stab_long,
+         "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in KINDS:
+        print(f"usage: python3 -m lanvara.post {{{','.join(KINDS)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        KINDS[argv[0]](folder)
+    except (MeasurementError, OSError, ValueError) as error:
+        print(f"post {argv[0]} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,98 @@
+"""ngspice runs for the command benches: one run folder, one thread a run."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["gyrator", "negr", "varbank", "lanvara_core", "gm_in", "bias_tree", "out_buffer"]
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+CORNERS = {
+    "tt": ("tt", 1.2, 27),
+    "ss_cold": ("ss", 1.08, -20),
+    "ss_hot": ("ss", 1.08, 85),
+    "ff_cold": ("ff", 1.32, -20),
+}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class Context:
+    """Where a bench runs and what it simulates, from signoff's environment or a corner name."""
+
+    def __init__(self, folder, header, netlist, vdd, temp, corner):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+        self.temp = temp
+        self.corner = corner
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.count = 0
+        self.log = open(self.folder / "bench.log", "a")
+
+    @classmethod
+    def from_environment(cls, corner=None, bench="bench"):
+        if "SIGNOFF_DIR" in os.environ:
+            return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
+                       float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", "?"))
+        if corner not in CORNERS:
+            raise SimulationError(f"no signoff environment and no known corner: {corner!r}")
+        folder = ROOT / "build" / "benches" / corner / bench
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        corner_text = (ROOT / "benches" / "corners" / f"{corner}.spice").read_text()
+        pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+        header.write_text(corner_text.replace("$PDK_ROOT", pdk))
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(f".include {ROOT / 'cells' / name}.spice\n" for name in CELLS))
+        _, vdd, temp = CORNERS[corner]
+        return cls(folder, header, netlist, vdd, temp, corner)
+
+    def note(self, text):
+        self.log.write(text + "\n")
+        self.log.flush()
+
+    def spiceinit(self, folder):
+        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        lines += [f"osdi {osdi / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, name, body, timeout=900):
+        """Run one deck; returns (folder, figures printed as 'name = value')."""
+        self.count += 1
+        folder = self.folder / f"{self.count:03d}_{name}"
+        folder.mkdir(parents=True, exist_ok=True)
+        self.spiceinit(folder)
+        deck = "\n".join([
+            f"* {name}",
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {ROOT / 'cells' / 'lanvara.spice'}",
+            f".include {ROOT / 'benches' / 'fixture.spice'}",
+            ".options method=gear reltol=1e-4",
+            body,
+            ".end",
+        ])
+        (folder / "run.sp").write_text(deck + "\n")
+        try:
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                    text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SimulationError(f"{folder}: ngspice timed out after {timeout} s")
+        output = result.stdout + result.stderr
+        (folder / "run.log").write_text(output)
+        bad = [line for line in output.splitlines()
+               if re.search(r"\berror\b|timestep too small|singular matrix|no such vector", line, re.I)]
+        if result.returncode != 0 or bad:
+            raise SimulationError(f"{folder}: ngspice failed: {(bad or ['exit %d' % result.returncode])[0]}")
+        figures = {}
+        for line in output.splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+        return folder, figures
