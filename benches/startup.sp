@@ -4,8 +4,8 @@ startup: supply ramp at the typical Q = 20 code, 3 us, bias nodes and common mod
 .include benches/held_codes.spice
 .options method=gear reltol=1e-4
 
-* the 100 ns ramp is fixed in lanvara/post.py
-Vdd vdd 0 pwl(0 0 100n {vdd})
+* the 100 ns ramp is fixed in lanvara/post.py; the dc value serves the operating point after it
+Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 XF vdd 0 0 outp outn fixture_filter code={q20_code} band={q20_band} vtune={q20_vtune}
 
 .control

@@ -85,20 +85,22 @@ def headroom_mv(path):
 
     Skipped: the DAC's drain switches (triode by design) and the bench's mixer switches.
     """
-    devices = {}
-    columns = None
+    devices = []
+    block = []
     for line in Path(path).read_text().splitlines():
         words = line.split()
         if not words:
             continue
+        # names are cut to 21 characters and can repeat, so devices are kept in order, not by name
         if words[0] == "device":
-            columns = words[1:]
-        elif columns and words[0] in ("ids", "vds", "vdss") and len(words) == len(columns) + 1:
-            for name, value in zip(columns, words[1:]):
-                devices.setdefault(name, {})[words[0]] = float(value)
-    margins = [abs(d["vds"]) - abs(d["vdss"]) for name, d in devices.items()
+            block = [{"name": name} for name in words[1:]]
+            devices += block
+        elif block and words[0] in ("ids", "vds", "vdss") and len(words) == len(block) + 1:
+            for device, value in zip(block, words[1:]):
+                device[words[0]] = float(value)
+    margins = [abs(d["vds"]) - abs(d["vdss"]) for d in devices
                if {"ids", "vds", "vdss"} <= d.keys() and abs(d["ids"]) > 1e-6
-               and ".xn.xk" not in name and "xf.xm" not in name]
+               and ".xn.xk" not in d["name"] and "xf.xm" not in d["name"]]
     if not margins:
         raise MeasurementError(f"{path}: no MOS operating points")
     return min(margins) * 1e3

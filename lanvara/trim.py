@@ -120,16 +120,28 @@ def find_code(measure, band, vtune, q_target, notes, mode="nearest"):
     return low_code, below
 
 
-def trim(measure, target, q_target, vmax, mode="nearest"):
-    """Band at the mid code, vtune, Q code, then vtune again at that code."""
+def trim(measure, target, q_target, vmax, mode="nearest", rounds=3):
+    """Band at the mid code, vtune, Q code, then vtune again at that code.
+
+    The retune moves Q as well (the varactors' loss depends on vtune), so the code search and
+    the retune repeat until the code stays put, at most `rounds` times.
+    """
     notes = []
     band = choose_band(measure, MID_CODE, target, vmax, notes)
     vtune, _ = tune_vtune(measure, band, MID_CODE, target, vmax, notes)
-    code, _ = find_code(measure, band, vtune, q_target, notes, mode)
-    retune_notes = []
-    vtune, result = tune_vtune(measure, band, code, target, vmax, retune_notes)
-    notes += retune_notes
-    if result.stable and (mode == "at_least" and result.q < q_target):
+    code = None
+    for _ in range(rounds):
+        code_notes, retune_notes = [], []
+        new_code, _ = find_code(measure, band, vtune, q_target, code_notes, mode)
+        vtune, result = tune_vtune(measure, band, new_code, target, vmax, retune_notes)
+        settled = new_code == code
+        code = new_code
+        if settled:
+            break
+    else:
+        code_notes.append(f"code still moving after {rounds} rounds of code search and retune")
+    notes += code_notes + retune_notes
+    if result.stable and mode == "at_least" and result.q < q_target:
         notes.append(f"Q {result.q:.2f} after the vtune retune is below {q_target}")
     return Trim(Setting(band, vtune, code), result, notes)
 

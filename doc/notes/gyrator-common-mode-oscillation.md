@@ -1,0 +1,26 @@
+# Gyrator common-mode oscillation
+
+## Failure
+The first whole-filter transient at tt (two tones, 50 ns) gave a selectivity of 0.8 dB
+instead of the 12 dB that the AC run promised. With the input shorted the x common mode
+swung 0.8 V peak to peak at 30 to 200 MHz, at code 0 as well as at the Q = 20 code. AC
+runs of the differential response cannot see this.
+
+## Cause
+Each gyrator pair acts as a source follower for the common mode, driving its tails' drain
+capacitance. A follower into a capacitance shows a negative input conductance at its gate,
+and x and y have almost no common-mode loss of their own, so the common-mode impedance of x
+had a phase beyond 90 degrees from 40 to 600 MHz. The sense loops could not damp it
+because the sense resistors and the tail gate capacitance add a pole near 60 MHz. Bypassing
+the tail gates to ground (2 pF) only moved the band.
+
+## Fix
+Small feed-forward capacitors across the sense resistors (40 fF from each x side and 24 fF
+from each y side to its tail gate line), tails cut from 80 to 40 um, no gate bypass. For
+the differential signal the tail gate lines are virtual grounds, so the capacitors only add
+to C1 and C2. The check is an AC run of the x common-mode impedance, whose phase must stay
+inside 90 degrees: it now peaks at 75 to 81 degrees at all four corners, at code 0 and 63.
+The two-tone transient at tt then gave 12.7 dB.
+
+The capacitors lowered the top of the tuning range by about 20 percent, which
+doc/notes/tuning-range-after-cm-fix.md deals with.
