@@ -28,8 +28,8 @@ XRp1 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
 XRp2 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
 XRp3 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
 XRp4 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XPd vbp vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
-XPr vbn vbp vdd vdd sg13_lv_pmos w=2u l=0.5u
+XPd vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4                    ; 1.25 uA/um, so the copy below keeps out of triode with vbn 0.2 V under vdd
+XPr vbn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
 XMr vbn vbn rr vss sg13_lv_nmos w=1u l=0.13u    ; 27 uA/um, the pair's density at the top code
 XRr rr vss vss rppd w=0.5u l=27u                     ; 14 kohm, 0.28 V at 20 uA
 

@@ -2,7 +2,7 @@
 .subckt varbank vss yp yn b0 b1 vtune
 
 * b0 group, 4 cells per side
-XMb0p1 cb0 yp cb0 vss sg13_lv_nmos w=1.6u l=0.4u ng=2 rfmode=1 $ L 0.4 um gives C ratio 4 with Q 35 on, 1.2 um fingers
+XMb0p1 cb0 yp cb0 vss sg13_lv_nmos w=1.6u l=0.4u ng=2 rfmode=1 $ L 0.4 um gives a C ratio near 4, 0.8 um fingers keep the bank small against the fixed C on y
 XMb0p2 cb0 yp cb0 vss sg13_lv_nmos w=1.6u l=0.4u ng=2 rfmode=1 $ same cell
 XMb0p3 cb0 yp cb0 vss sg13_lv_nmos w=1.6u l=0.4u ng=2 rfmode=1 $ same cell
 XMb0p4 cb0 yp cb0 vss sg13_lv_nmos w=1.6u l=0.4u ng=2 rfmode=1 $ same cell

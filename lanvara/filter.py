@@ -6,6 +6,7 @@ from .measure import MeasurementError
 from .spice import SimulationError
 
 SWEEP = "ac dec 2000 1.2e9 4.5e9"
+WIDE = "ac dec 400 0.2e9 10e9"   # for a low Q whose band edges fall outside SWEEP
 EMF = 1e-3          # per side, so the differential emf is twice this
 BURST = 5e-9
 SETTLE = 3e-9
@@ -59,7 +60,17 @@ class Filter:
     def measure(self, settings):
         """Resonance for each setting, from one dense sweep each (0.12% steps)."""
         responses = self._ac(settings, [SWEEP] * len(settings))
-        results = [measure.resonance(f, h) for f, h in responses]
+        results, wide = [], []
+        for index, (f, h) in enumerate(responses):
+            try:
+                results.append(measure.resonance(f, h))
+            except MeasurementError:
+                results.append(None)
+                wide.append(index)
+        if wide:
+            responses = self._ac([settings[i] for i in wide], [WIDE] * len(wide))
+            for index, (f, h) in zip(wide, responses):
+                results[index] = measure.resonance(f, h)
         for setting, result in zip(settings, results):
             self.context.note(f"ac band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
                               f"f0 {result.f0 / 1e9:.4f} GHz Q {result.q:.2f} fit {result.q_fit:.2f}")
@@ -89,7 +100,7 @@ class Filter:
         offset = 16.85 - self.context.temp
         control = [".control", *alters(setting, self.vdd),
                    f"noise v(outp,outn) vin lin 1 {frequency:.6e} {frequency:.6e}",
-                   "setplot noise1", "let inoise = inoise_spectrum[0]",
+                   "setplot noise1", "let inoise = inoise_spectrum",
                    'echo "inoise = $&inoise"', ".endc"]
         _, figures = self.context.run("noise", fixture(self.vdd, offset=offset) + "\n".join(control))
         if "inoise" not in figures:

@@ -60,12 +60,28 @@ def period_average(t, v, frequency=F0):
     return np.array([v[a:b].mean() for a, b in zip(index[:-1], index[1:]) if b > a])
 
 
+def oscillation_periods(t, v):
+    """Edges of whole periods of the strongest oscillation: upward crossings of v about its median.
+
+    Averaging over the oscillation's own periods, not over 2.44 GHz ones, keeps an RF swing
+    that runs off 2.44 GHz from beating into the low-frequency figure.
+    """
+    level = np.median(v)
+    crossings = np.where((v[:-1] < level) & (v[1:] >= level))[0]
+    return crossings
+
+
 def low_frequency_swing(folder, start):
     """Peak-to-peak of the negative resistance's drain difference, averaged over each RF period."""
     table = measure.load_table(folder / "stab.txt", 2)
     t, v = table[:, 0], table[:, 1]
     keep = t >= start(t)
-    averaged = period_average(t[keep], v[keep])
+    t, v = t[keep], v[keep]
+    crossings = oscillation_periods(t, v)
+    if crossings.size > 20 and (t[crossings[-1]] - t[crossings[0]]) / (crossings.size - 1) < 1e-9:
+        averaged = np.array([v[a:b].mean() for a, b in zip(crossings[:-1], crossings[1:])])
+    else:
+        averaged = period_average(t, v)
     if averaged.size < 10:
         raise MeasurementError("stab.txt: too few periods")
     say("lf_pp_mv", (averaged.max() - averaged.min()) * 1e3)

@@ -44,3 +44,23 @@ C2 is the fixed capacitance plus the bank. The ratio of its top to its bottom ba
 | 80 fF | 2.48 | 2.43 | 2.39 | 2.58 |
 
 A shorter L cannot help, because the cell ratio drops quickly below L = 0.4 um. L = 0.5 um raises the cell ratio to 4.7 but drops Q min to 6, and even then a 300 fF bank stays short at 80 fF fixed. The bank must grow instead. Keeping the same cells and scaling every group by the same factor, 2.6 is met at ss_hot (the worst corner) with an all-on bank C of about 350 fF per side for 70 fF fixed, or 400 fF per side for 80 fF fixed. For example, 5, 10 and 7 cells (b0, b1, vtune) give about 365 fF at ss_hot, which covers 70 fF of fixed C. A larger bank lowers f0 for a given gyrator gm, so the resonator must be sized for it.
+
+## Cells narrowed to 1.6 um
+
+In the whole filter the fixed capacitance on y came out well above 80 fF (see
+tuning-range-after-cm-fix.md), and 2.44 GHz fell out of the top band. The bank was made
+smaller instead of larger: every cell went from 2.4 to 1.6 um with the same counts. The
+block bench (`make block BLOCK=varbank`) then gives, per side at 2.44 GHz:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| c_max_ff | 242.4 | 235.5 | 230.4 | 255.0 |
+| c_min_ff | 62.1 | 62.1 | 61.8 | 62.2 |
+| c_ratio | 3.90 | 3.79 | 3.73 | 4.10 |
+| band_overlap_min_ff | 20.0 | 19.3 | 18.7 | 21.4 |
+| vtune_mid_v | 0.41 | 0.34 | 0.39 | 0.44 |
+| q_min | 14.1 | 13.9 | 13.7 | 13.6 |
+
+The tables above, for 2.4 um cells, are kept for comparison. The total C2 span now falls
+well short of 2.6 to 1, so the tuning range does not cover the corner spread, which the
+tune rows show.
