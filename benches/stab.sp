@@ -2,7 +2,8 @@ stab: differential step through the source at the highest Q code, 300 ns (transi
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice
-.options method=gear reltol=1e-4
+* reltol 1e-3: at 1e-4 this transient ran past 20 minutes at ss_cold and ff_cold
+.options method=gear reltol=1e-3
 
 Vdd vdd 0 {vdd}
 Vin emfp 0 pwl(0 0 1n 0 1.05n 10m)

@@ -2,7 +2,8 @@ stab_decaying: the same step at the highest typical code whose ringing decays, 1
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice
-.options method=gear reltol=1e-4
+* reltol 1e-3: at 1e-4 this transient ran past 20 minutes at ss_cold and ff_cold
+.options method=gear reltol=1e-3
 
 * A slow relaxation below the band can hide under RF oscillation at the top code, so it is
 * also looked for here, where the filter rings down and the negative resistance stays linear.

@@ -2,7 +2,8 @@ startup: supply ramp at the typical Q = 20 code, 3 us, bias nodes and common mod
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice
-.options method=gear reltol=1e-4
+* reltol 1e-3: at 1e-4 this transient ran past 20 minutes at ss_cold and ff_cold
+.options method=gear reltol=1e-3
 
 * the 100 ns ramp is fixed in lanvara/post.py; the dc value serves the operating point after it
 Vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})

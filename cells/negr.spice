@@ -6,11 +6,12 @@ XD1 ibias ibias vss vss sg13_lv_nmos w=4u l=2.5u   ; DAC unit, W L = 10 um2 for 
 XD2 ibias ibias vss vss sg13_lv_nmos w=4u l=2.5u
 
 * cross-coupled pair, gates fed from the opposite y
-XMp dp gp tail vss sg13_lv_nmos w=12u l=0.13u ng=4
+* Below the band the gyrator holds y at tens of ohms, so this loop cannot close there.
+XMp dp gp tail vss sg13_lv_nmos w=12u l=0.13u ng=4     ; 1.6 um2, 13 uA/um at the top code for gm near 1.6 mS
 XMn dn gn tail vss sg13_lv_nmos w=12u l=0.13u ng=4
-XCkp gp yn cap_cmim w=8.2u l=8.2u                        ; 54 fF against the 5 fF gate
+XCkp gp yn cap_cmim w=8.2u l=8.2u                    ; 100 fF against the 10 fF gate
 XCkn gn yp cap_cmim w=8.2u l=8.2u
-XRbp gp vbn vss rppd w=0.5u l=58u                    ; 30 kohm, gate corner near 90 MHz, under f0/10
+XRbp gp vbn vss rppd w=0.5u l=58u                    ; 30 kohm, gate corner near 48 MHz, under f0/10
 XRbn gn vbn vss rppd w=0.5u l=58u
 
 * drains reach y through the coupling caps, so the DAC current never moves y
@@ -18,7 +19,7 @@ XCcp yp dp cap_cmim w=18u l=18u                      ; 0.49 pF, 130 ohm at f0 ag
 XCcn yn dn cap_cmim w=18u l=18u
 
 * drain loads, current sources for the difference and a diode for the common mode
-XLp dp lg vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4
+XLp dp lg vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4      ; wide enough to keep the drain up at the top code
 XLn dn lg vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4
 XRlp dp lg vss rppd w=0.5u l=38u                     ; 20 kohm sense, light against the drain
 XRln dn lg vss rppd w=0.5u l=38u
@@ -30,7 +31,7 @@ XRp3 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
 XRp4 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
 XPd vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4                    ; 1.25 uA/um, so the copy below keeps out of triode with vbn 0.2 V under vdd
 XPr vbn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XMr vbn vbn rr vss sg13_lv_nmos w=1u l=0.13u    ; 27 uA/um, the pair's density at the top code
+XMr vbn vbn rr vss sg13_lv_nmos w=1u l=0.13u       ; 20 uA/um, a little above the pair's density at the top code
 XRr rr vss vss rppd w=0.5u l=27u                     ; 14 kohm, 0.28 V at 20 uA
 
 * tail DAC, one leg a bit, 5 uA units switched in the drain
