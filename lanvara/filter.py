@@ -76,6 +76,16 @@ class Filter:
                               f"f0 {result.f0 / 1e9:.4f} GHz Q {result.q:.2f} fit {result.q_fit:.2f}")
         return results
 
+    def _transient(self, name, setting, source, stop):
+        """Differential output of a transient on a uniform 2 ps grid, as (t, v)."""
+        control = [".control", *alters(setting, self.vdd),
+                   f"tran 2p {stop:.4e} 0 5p",
+                   "linearize v(outp) v(outn)",
+                   "let h = v(outp) - v(outn)", f"wrdata {name}.txt h", ".endc"]
+        folder, _ = self.context.run(name, fixture(self.vdd, source) + "\n".join(control))
+        table = measure.load_table(folder / f"{name}.txt", 2)
+        return table[:, 0], table[:, 1]
+
     def ring(self, setting, frequency):
         """Ringing decay over 20 ns after a short burst at `frequency`."""
         step = 1 / frequency / 20
@@ -84,14 +94,8 @@ class Filter:
         points = " ".join(f"{t:.5e} {v:.5e}" for t, v in zip(times, values))
         points += f" {BURST + step:.5e} 0"
         source = f"Vin emfp 0 dc 0 pwl({points})"
-        stop = BURST + SETTLE + 20e-9 + 1e-9
-        control = [".control", *alters(setting, self.vdd),
-                   f"tran 2p {stop:.4e} 0 5p",
-                   "linearize v(outp) v(outn)",
-                   "let h = v(outp) - v(outn)", "wrdata ring.txt h", ".endc"]
-        folder, _ = self.context.run("ring", fixture(self.vdd, source) + "\n".join(control))
-        table = measure.load_table(folder / "ring.txt", 2)
-        decay = measure.ring_decay_db(table[:, 0], table[:, 1], frequency, BURST + SETTLE)
+        t, v = self._transient("ring", setting, source, BURST + SETTLE + 20e-9 + 1e-9)
+        decay = measure.ring_decay_db(t, v, frequency, BURST + SETTLE)
         self.context.note(f"ring band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
                           f"{decay:.2f} dB over 20 ns")
         return decay
@@ -111,15 +115,9 @@ class Filter:
         """Selectivity and gain from equal tones at the input; window holds whole periods of both."""
         source = (f"Vin emfp mid dc 0 sin(0 {EMF} {wanted})\n"
                   f"Vin2 mid 0 dc 0 sin(0 {EMF} {unwanted})")
-        stop = settle + window
-        control = [".control", *alters(setting, self.vdd),
-                   f"tran 2p {stop:.4e} 0 5p",
-                   "linearize v(outp) v(outn)",
-                   "let h = v(outp) - v(outn)", "wrdata tones.txt h", ".endc"]
-        folder, _ = self.context.run("tones", fixture(self.vdd, source) + "\n".join(control))
-        table = measure.load_table(folder / "tones.txt", 2)
-        keep = table[:, 0] >= settle - 1e-15
-        t, v = table[keep, 0], table[keep, 1]
+        t, v = self._transient("tones", setting, source, settle + window)
+        keep = t >= settle - 1e-15
+        t, v = t[keep], v[keep]
         count = int(round(window / (t[1] - t[0])))
         if t.size < count:
             raise MeasurementError("tone record shorter than its window")

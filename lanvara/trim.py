@@ -74,6 +74,17 @@ def choose_band(measure, code, target, vmax, notes):
     return best
 
 
+def first_code(predicate, low, high):
+    """Lowest code in (low, high] where a monotonic predicate holds; false at low, true at high."""
+    while high - low > 1:
+        middle = (low + high) // 2
+        if predicate(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
 def find_code(measure, band, vtune, q_target, notes, mode="nearest"):
     """Q code for q_target at a fixed band and vtune.
 
@@ -102,12 +113,8 @@ def find_code(measure, band, vtune, q_target, notes, mode="nearest"):
         notes.append(f"band {band} vtune {vtune:.3f}: top code gives Q {at(high_code).q:.2f}, "
                      f"short of {q_target}")
         return high_code, at(high_code)
-    while high_code - low_code > 1:
-        middle = (low_code + high_code) // 2
-        if high(middle):
-            high_code = middle
-        else:
-            low_code = middle
+    high_code = first_code(high, low_code, high_code)
+    low_code = high_code - 1
     above, below = at(high_code), at(low_code)
     if not above.stable:
         notes.append(f"band {band} vtune {vtune:.3f}: Q jumps from {below.q:.2f} at code {low_code} "
@@ -155,11 +162,4 @@ def highest_stable_code(measure, setting):
         return CODES - 1
     if not stable(0):
         raise MeasurementError("unstable at code 0")
-    low_code, high_code = 0, CODES - 1
-    while high_code - low_code > 1:
-        middle = (low_code + high_code) // 2
-        if stable(middle):
-            low_code = middle
-        else:
-            high_code = middle
-    return low_code
+    return first_code(lambda code: not stable(code), 0, CODES - 1) - 1

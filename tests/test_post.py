@@ -1,0 +1,106 @@
+import numpy as np
+import pytest
+
+from lanvara import post
+from lanvara.measure import MeasurementError
+
+
+def write_ac(path, q, f0=2.44e9):
+    f = np.geomspace(1.2e9, 4.5e9, 3000)
+    w0 = 2 * np.pi * f0
+    s = 2j * np.pi * f
+    h = (w0 / q) * s / (s**2 + (w0 / q) * s + w0**2)
+    np.savetxt(path, np.column_stack([f, h.real, f, h.imag]))
+
+
+def figures(capsys):
+    out = capsys.readouterr().out
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines()}
+
+
+def test_held_step_error_and_order(tmp_path, capsys):
+    for name, q in (("q20_below", 18.0), ("q20", 21.0), ("q20_above", 24.0),
+                    ("q40_below", 37.0), ("q40", 42.0)):
+        write_ac(tmp_path / f"{name}.txt", q)
+    post.held(tmp_path)
+    result = figures(capsys)
+    assert result["q20_step_err"] == pytest.approx(1 / 3, rel=0.03)
+    assert result["q40_q"] == pytest.approx(42, rel=0.01)
+    assert result["q40_below_q"] == pytest.approx(37, rel=0.01)
+    assert result["q20_f0_err_mhz"] < 1
+
+
+def test_held_fails_when_q_falls_with_the_code(tmp_path):
+    for name, q in (("q20_below", 24.0), ("q20", 21.0), ("q20_above", 18.0),
+                    ("q40_below", 37.0), ("q40", 42.0)):
+        write_ac(tmp_path / f"{name}.txt", q)
+    with pytest.raises(MeasurementError):
+        post.held(tmp_path)
+
+
+def test_held_missing_file_fails(tmp_path):
+    write_ac(tmp_path / "q20.txt", 20)
+    assert post.main(["held", str(tmp_path)]) == 1
+
+
+SHOW_ALL = """
+ PSP103VA: A simulator independent device loaded with OSDI
+     device n.xf.xdut.xc.xg.xt1p. n.xf.xdut.xc.xg.xt1p. n.xf.xdut.xc.xn.xk5.n
+        ids              0.00042              0.00041               0.00015
+        vds                 0.20                 0.18                  0.01
+       vdss                 0.15                 0.15                  0.20
+     device n.xf.xmp.xmi.nsg13_lv   n.xf.xdut.xb.xpd.ns
+        ids               0.0002                1e-05
+        vds                 0.01                 -0.6
+       vdss                 0.10                -0.35
+"""
+
+
+def test_headroom_keeps_repeated_names_apart(tmp_path):
+    path = tmp_path / "operating.txt"
+    path.write_text(SHOW_ALL)
+    # the second of the two equally named tails sets it; switches are left out
+    assert post.headroom_mv(path) == pytest.approx(30, abs=1e-6)
+
+
+def test_headroom_without_devices_fails(tmp_path):
+    path = tmp_path / "operating.txt"
+    path.write_text("nothing here\n")
+    with pytest.raises(MeasurementError):
+        post.headroom_mv(path)
+
+
+def write_stab(path, slow_mv, rf_hz=2.5e9, duration=300e-9):
+    t = np.arange(0, duration, 4e-12)
+    slow = slow_mv * 1e-3 / 2 * np.sign(np.sin(2 * np.pi * 40e6 * t))
+    v = 0.3 * np.sin(2 * np.pi * rf_hz * t) + slow
+    np.savetxt(path, np.column_stack([t, v]))
+
+
+@pytest.mark.parametrize("slow_mv", [0.0, 20.0])
+def test_stability_swing_off_2g44(tmp_path, capsys, slow_mv):
+    write_stab(tmp_path / "stab.txt", slow_mv)
+    post.stab(tmp_path)
+    assert figures(capsys)["lf_pp_mv"] == pytest.approx(slow_mv, abs=2.5)
+
+
+def test_startup_settle_known_answer(tmp_path, capsys):
+    t = np.arange(0, 3e-6, 0.2e-9)
+    final = np.array([0.8, 0.81, 0.3, 0.85, 0.9, 0.5, 0.5, 0.55])
+    # every node reaches 1% of its final value 1 us after the ramp's 90% point (90 ns)
+    tau = 1e-6 / np.log(100)
+    shape = np.where(t < 90e-9, 0.0, 1 - np.exp(-(t - 90e-9) / tau))
+    columns = []
+    for value in final:
+        columns += [t, value * (0.0 + shape)]
+    np.savetxt(tmp_path / "startup.txt", np.column_stack(columns))
+    (tmp_path / "operating.txt").write_text(SHOW_ALL)
+    post.startup(tmp_path)
+    result = figures(capsys)
+    assert result["settle_us"] == pytest.approx(1.0, abs=0.02)
+    assert result["xcm_v"] == pytest.approx(0.8, abs=1e-3)
+    assert result["ycm_v"] == pytest.approx(0.81, abs=1e-3)
+
+
+def test_unknown_kind_is_refused():
+    assert post.main(["nothing"]) == 2
