@@ -53,7 +53,40 @@ common-mode oscillation of the gyrator (doc/notes/gyrator-common-mode-oscillatio
 
 ## Results
 
-RESULTS_TABLE
+All figures come from transistors: the schematic netlists with estimated wire loads, no
+layout. They were made by one whole `signoff run signoff/lanvara.toml` on commit 19ff28f
+("Per-deck tolerances for the long transients, size comments"), except the start-up row,
+whose deck was changed after that run (see below). "worst" is the worst of tt, ss_cold,
+ss_hot and ff_cold.
+
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| f0_low | at most 2.402 GHz | 1.870 | 2.277 (ff_cold) | met |
+| f0_high | at least 2.480 GHz | 2.562 | 1.949 (ss_hot) | missed at ss_cold, ss_hot |
+| q_low | at most 8 | 3.24 | 3.59 (ff_cold) | met |
+| q_high | at least 40 | 43.2 | 6.0 (ss_hot) | missed at ss_cold, ss_hot |
+| q_high_decay | at least 1 dB | 31.2 | 30.3 (ff_cold) | met |
+| f0_pull | at most 2 % | 2.69 | 5.50 (ss_cold) | missed at every corner |
+| q20_spread | at most 0.12 | 0.180 (30 samples) | | missed |
+| q40_decay | at least 1 dB | 1.53 (worst of 30 samples) | | met |
+| nf | at most 20 dB | 19.4 | 21.4 (ss_hot) | missed at ss_hot |
+| power | at most 3.6 mW | 3.46 | | met |
+| func_typical | at least 10 dB | 12.1 | | met |
+| func_corners | at least 10 dB | 12.1 | -7.2 (ss_cold) | missed at ss_cold, ss_hot |
+| stability | at most 10 mV | 0.11 | 0.40 (ff_cold) | met |
+| startup | at most 2 us | STARTUP_TT | STARTUP_WORST | STARTUP_STATUS |
+| q100 (stretch) | at least 100 | 319 | | met at tt |
+| p1db, model_f0, iip3 | | | | not built (model) |
+
+Power at the Q = 20 code is 3.32 mW, so the specification's claim of Q = 20 under 2 mW is
+not met by this design. The project's own rows: the held codes at tt sit 1.1 and 1.4 MHz
+from 2.44 GHz, the Q = 20 code 0.03 code steps from Q = 20, and the Q = 40 code gives 43.2
+with 36.6 one code below; stab_decaying gives at most 1.6 mV (ff_cold); tune lands within
+3.2 MHz of 2.402 and 2.480 GHz at tt and ff_cold and misses both at the slow corners.
+
+The filter works as intended at typical and ff_cold. At the slow corners, at 1.08 V, the
+gyrator's PMOS loads run out of headroom, Q0 falls to about 2, and the tuning range falls
+below the band, so the filter cannot be tuned in there.
 
 ## Tools
 
