@@ -55,8 +55,9 @@ common-mode oscillation of the gyrator (doc/notes/gyrator-common-mode-oscillatio
 
 All figures come from transistors: the schematic netlists with estimated wire loads, no
 layout. They were made by one whole `signoff run signoff/lanvara.toml` on commit 19ff28f
-("Per-deck tolerances for the long transients, size comments"), except the start-up row,
-whose deck was changed after that run (see below). "worst" is the worst of tt, ss_cold,
+("Per-deck tolerances for the long transients, size comments"), except the start-up rows,
+whose deck was changed after that run; they come from `signoff sim signoff/lanvara.toml startup`
+at each corner on commit 4666524. "worst" is the worst of tt, ss_cold,
 ss_hot and ff_cold.
 
 | row | limit | tt | worst corner | status |
@@ -74,14 +75,16 @@ ss_hot and ff_cold.
 | func_typical | at least 10 dB | 12.1 | | met |
 | func_corners | at least 10 dB | 12.1 | -7.2 (ss_cold) | missed at ss_cold, ss_hot |
 | stability | at most 10 mV | 0.11 | 0.40 (ff_cold) | met |
-| startup | at most 2 us | STARTUP_TT | STARTUP_WORST | STARTUP_STATUS |
+| startup | at most 2 us | 1.09 | 1.33 (ss_hot) | met at tt, ss_cold, ss_hot; not measured at ff_cold (run time) |
 | q100 (stretch) | at least 100 | 319 | | met at tt |
 | p1db, model_f0, iip3 | | | | not built (model) |
 
 Power at the Q = 20 code is 3.32 mW, so the specification's claim of Q = 20 under 2 mW is
 not met by this design. The project's own rows: the held codes at tt sit 1.1 and 1.4 MHz
 from 2.44 GHz, the Q = 20 code 0.03 code steps from Q = 20, and the Q = 40 code gives 43.2
-with 36.6 one code below; stab_decaying gives at most 1.6 mV (ff_cold); tune lands within
+with 36.6 one code below; stab_decaying gives at most 1.6 mV (ff_cold); the start-up run ends with the x and y common
+modes at 0.82 to 0.88 V, and the smallest Vds over Vdsat is 67 mV at tt but -18 and -40 mV
+at ss_cold and ss_hot; tune lands within
 3.2 MHz of 2.402 and 2.480 GHz at tt and ff_cold and misses both at the slow corners.
 
 The filter works as intended at typical and ff_cold. At the slow corners, at 1.08 V, the
