@@ -15,3 +15,8 @@ high-pass and the drain loads give it a reactive part that grows with the tail c
 None in the first cut. The row stays on the pending list with its figure. The next step is
 an AC run of the negr block's admittance against code at the held setting, and then either
 a larger gate time constant or a compensating capacitance that falls with the code.
+
+## Runs
+The figures here come from transistors, in scratch ngspice decks of the whole filter or of the
+block run at the time of the change with the corner headers of benches/corners; those decks were
+not kept. The rows that now cover the same behaviour are in doc/design_review.rst.

@@ -11,3 +11,8 @@ temperature, and `temper` in an instance expression evaluated to zero noise.
 ## Fix
 The fixture takes an `offset` parameter and passes it as `dtemp`. The noise bench sets it to
 16.85 C minus the run's temperature; the same check then gives 6.3276e-10 V/sqrt(Hz), 290 K.
+
+## Runs
+The figures here come from transistors, in scratch ngspice decks of the whole filter or of the
+block run at the time of the change with the corner headers of benches/corners; those decks were
+not kept. The rows that now cover the same behaviour are in doc/design_review.rst.

@@ -24,3 +24,8 @@ The two-tone transient at tt then gave 12.7 dB.
 
 The capacitors lowered the top of the tuning range by about 20 percent, which
 doc/notes/tuning-range-after-cm-fix.md deals with.
+
+## Runs
+The figures here come from transistors, in scratch ngspice decks of the whole filter or of the
+block run at the time of the change with the corner headers of benches/corners; those decks were
+not kept. The rows that now cover the same behaviour are in doc/design_review.rst.

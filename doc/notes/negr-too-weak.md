@@ -15,3 +15,8 @@ Gate coupling raised to 100 fF, pair widened to 12 um (0.13 um long), its drain 
 resistors doubled to 46 kohm. At tt the filter now passes x = 1 near code 50 in the top
 band, and the top code oscillates as the plan intends. At the slow corners Q still stops
 short of 40.
+
+## Runs
+The figures here come from transistors, in scratch ngspice decks of the whole filter or of the
+block run at the time of the change with the corner headers of benches/corners; those decks were
+not kept. The rows that now cover the same behaviour are in doc/design_review.rst.

@@ -13,3 +13,7 @@ the averages and looked like a slow swing.
 The averaging now runs over the oscillation's own periods, from the upward crossings of the
 drain difference about its median, whenever the record holds more than 20 of them shorter
 than 1 ns; otherwise it uses 2.44 GHz periods. The same record then gives 0.13 mV at tt.
+
+## Runs
+The figures come from transistors: the first and second whole `signoff run signoff/lanvara.toml`
+(stab bench), and `python3 -m lanvara.post stab` on the first run's stab records after the fix.

@@ -16,3 +16,8 @@ slower than the other corners was not found.
 Partial: reltol 1e-4 with a 5 ns step limit and 30 minutes for the bench. tt takes about
 3 minutes, ss_cold and ss_hot under 20; ff_cold still runs past 30 minutes, so the start-up
 rows are not measured there and stand on the pending list.
+
+## Runs
+The figures come from transistors: the start-up bench under `signoff run` and `signoff sim
+signoff/lanvara.toml startup --corner CORNER`, and copies of its deck run by hand with the
+other tolerances (not kept).

@@ -13,3 +13,7 @@ quickly, so Q moved by about one code step after the code had been chosen.
 The code search and the retune now repeat until the code stays put (at most three rounds),
 and a code that is still moving is reported as not reached. The held codes were generated
 again with `make held-codes`.
+
+## Runs
+The figures come from transistors: the held bench of the first `signoff sim signoff/lanvara.toml
+held --corner tt`, before and after `make held-codes`.

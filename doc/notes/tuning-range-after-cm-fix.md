@@ -19,3 +19,8 @@ Three steps, each checked with an AC run of the whole filter at tt:
 
 The tuning range at tt is now about 1.87 to 2.63 GHz at the Q = 20 code. It does not cover
 the corner spread, so f0_high is expected to miss at the slow corners.
+
+## Runs
+The figures here come from transistors, in scratch ngspice decks of the whole filter or of the
+block run at the time of the change with the corner headers of benches/corners; those decks were
+not kept. The rows that now cover the same behaviour are in doc/design_review.rst.
