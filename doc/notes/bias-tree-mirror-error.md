@@ -10,7 +10,7 @@ Both mirrors ran at very different drain voltages from their diodes (the NMOS tu
 
 ## Fix
 NMOS mirror at L = 2.5 um and 6 percent narrow, PMOS mirror at L = 1 um, replica resistors
-retrimmed. The outputs are now 9.7 to 11.0 uA over the corners, vcm 0.73 to 0.84 V and vbuf
+retrimmed. The outputs are now 9.7 to 11.0 uA over the corners, vcm 0.75 to 0.86 V and vbuf
 0.82 to 0.92 V.
 
 ## Runs
