@@ -4,7 +4,7 @@ CORNER ?= tt
 BLOCK ?= gm_in
 OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
-.PHONY: all test block typical held-codes signoff clean
+.PHONY: all test block typical held-codes crossings spread signoff clean
 
 all: test
 
@@ -33,6 +33,24 @@ held-codes:
 typical:
 	for bench in tune qtune noise func mc_q20 mc_q40 held power startup stab stab_decaying; do \
 	  signoff sim signoff/lanvara.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; done
+
+# each block's shortest bench and the filter's tune at the crossings, outside CI
+CROSSINGS := ff_hot_low ss_cold_high ss_fast_passives ff_slow_passives
+CROSSING_BLOCKS := gm_in bias_tree out_buffer varactor_cv varbank negr_admittance core_cm
+crossings: build/.spiceinit
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for block in $(CROSSING_BLOCKS); do \
+	    $(MAKE) --no-print-directory block BLOCK=$$block CORNER=$$corner > build/crossings/$$block.$$corner.txt 2>&1 \
+	      || echo "$$block at $$corner: failed" >> build/crossings/failures.txt; \
+	  done; \
+	  $(PYTHON) -m lanvara.bench tune --corner $$corner > build/crossings/tune.$$corner.txt 2>&1 \
+	    || echo "tune at $$corner: failed" >> build/crossings/failures.txt; \
+	done
+
+# Q spread at the held Q = 20 code with mismatch in one group of devices at a time
+spread:
+	mkdir -p build && $(PYTHON) -m lanvara.spread > build/spread.md
 
 signoff:
 	signoff run signoff/lanvara.toml

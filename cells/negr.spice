@@ -2,106 +2,128 @@
 .subckt negr vdd vss yp yn q0 q1 q2 q3 q4 q5 ibias
 
 * local diode shared with the gyrator's mirrors, 10 uA in
-XD1 ibias ibias vss vss sg13_lv_nmos w=4u l=2.5u   ; DAC unit, W L = 10 um2 for 5 uA matching
-XD2 ibias ibias vss vss sg13_lv_nmos w=4u l=2.5u
+* Each string carries 1.7 uA at the unit's density, so the diode copies 5 uA into every 3 um unit
+* while its 203 um2 keep its own error at about 0.3 percent of every copy.
+XD0a ibias ibias ds0a vss sg13_lv_nmos w=3u l=3.75u   ; six strings of three units, W/L of two units
+XD0b ds0a ibias ds0b vss sg13_lv_nmos w=3u l=3.75u
+XD0c ds0b ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XD1a ibias ibias ds1a vss sg13_lv_nmos w=3u l=3.75u
+XD1b ds1a ibias ds1b vss sg13_lv_nmos w=3u l=3.75u
+XD1c ds1b ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XD2a ibias ibias ds2a vss sg13_lv_nmos w=3u l=3.75u
+XD2b ds2a ibias ds2b vss sg13_lv_nmos w=3u l=3.75u
+XD2c ds2b ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XD3a ibias ibias ds3a vss sg13_lv_nmos w=3u l=3.75u
+XD3b ds3a ibias ds3b vss sg13_lv_nmos w=3u l=3.75u
+XD3c ds3b ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XD4a ibias ibias ds4a vss sg13_lv_nmos w=3u l=3.75u
+XD4b ds4a ibias ds4b vss sg13_lv_nmos w=3u l=3.75u
+XD4c ds4b ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XD5a ibias ibias ds5a vss sg13_lv_nmos w=3u l=3.75u
+XD5b ds5a ibias ds5b vss sg13_lv_nmos w=3u l=3.75u
+XD5c ds5b ibias vss vss sg13_lv_nmos w=3u l=3.75u
 
 * cross-coupled pair, gates fed from the opposite y
 * Below the band the gyrator holds y at tens of ohms, so this loop cannot close there.
-XMp dp gp tail vss sg13_lv_nmos w=12u l=0.13u ng=4     ; 1.6 um2, 13 uA/um at the top code for gm near 1.6 mS
-XMn dn gn tail vss sg13_lv_nmos w=12u l=0.13u ng=4
-XCkp gp yn cap_cmim w=8.2u l=8.2u                    ; 100 fF against the 10 fF gate
-XCkn gn yp cap_cmim w=8.2u l=8.2u
-XRbp gp vbn vss rppd w=0.5u l=58u                    ; 30 kohm, gate corner near 48 MHz, under f0/10
-XRbn gn vbn vss rppd w=0.5u l=58u
+XMp dp gp tail vss sg13_lv_nmos w=14.5u l=0.13u ng=4   ; 13 uA/um at the top code, -1.29 mS a side at ss_hot
+XMn dn gn tail vss sg13_lv_nmos w=14.5u l=0.13u ng=4
+XCkp gp yn cap_cmim w=10u l=10u                      ; 150 fF against a gate of about 25 fF
+XCkn gn yp cap_cmim w=10u l=10u
+* The gate corner sits near 150 MHz on purpose. Its lead at f0 cancels the pair's own
+* gate charge, which grows with the tail current and would otherwise pull f0 down with the code.
+XRbp gp vbn vss rppd w=0.5u l=11.2u                  ; 5.8 kohm, corner near 150 MHz
+XRbn gn vbn vss rppd w=0.5u l=11.2u
 
 * drains reach y through the coupling caps, so the DAC current never moves y
 XCcp yp dp cap_cmim w=18u l=18u                      ; 0.49 pF, 130 ohm at f0 against a few kohm at the drain
 XCcn yn dn cap_cmim w=18u l=18u
 
 * drain loads, current sources for the difference and a diode for the common mode
-XLp dp lg vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4      ; wide enough to keep the drain up at the top code
-XLn dn lg vdd vdd sg13_lv_pmos w=20u l=0.2u ng=4
+XLp dp lg vdd vdd sg13_lv_pmos w=58u l=0.2u ng=8     ; low Vsg keeps the pair out of triode at 1.08 V and the top code
+XLn dn lg vdd vdd sg13_lv_pmos w=58u l=0.2u ng=8
 XRlp dp lg vss rppd w=0.5u l=38u                     ; 20 kohm sense, light against the drain
 XRln dn lg vss rppd w=0.5u l=38u
 
 * gate bias replica: vbn = Vgs of a pair slice plus 0.28 V of DAC headroom
-XRp1 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XRp2 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XRp3 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XRp4 vbp ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XPd vbp vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4                    ; 1.25 uA/um, so the copy below keeps out of triode with vbn 0.2 V under vdd
-XPr vbn vbp vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-XMr vbn vbn rr vss sg13_lv_nmos w=1u l=0.13u       ; 20 uA/um, a little above the pair's density at the top code
+XRp1 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XRp2 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XRp3 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XRp4 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XPd vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8   ; 0.6 uA/um for a low Vdsat under vbn
+* At 1.08 V and the slow corners XPr is still 16 to 30 mV into triode, so the replica runs
+* 18 to 19 uA and vbn sits a few mV low.
+XPr vbn vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
+XMr vbn vbn rr vss sg13_lv_nmos w=1.45u l=0.13u     ; 13 uA/um, the pair's density at the top code
 XRr rr vss vss rppd w=0.5u l=27u                     ; 14 kohm, 0.28 V at 20 uA
 
-* tail DAC, one leg a bit, 5 uA units switched in the drain
-XU0a l0 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XK0 tail q0 l0 vss sg13_lv_nmos w=1u l=0.13u
-XU1a l1 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU1b l1 ibias vss vss sg13_lv_nmos w=4u l=2.5u
+* tail DAC, one leg a bit, 6 uA units switched in the drain
+XU0_0 l0 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u   ; 1.2 diode units, 6 uA at 13.5 um2, 378 uA at the top code
+XK0 tail q0 l0 vss sg13_lv_nmos w=1u l=0.13u             ; 1 um a unit, 5 to 8 mV drop
+XU1_0 l1 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU1_1 l1 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
 XK1 tail q1 l1 vss sg13_lv_nmos w=2u l=0.13u
-XU2a l2 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU2b l2 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU2c l2 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU2d l2 ibias vss vss sg13_lv_nmos w=4u l=2.5u
+XU2_0 l2 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU2_1 l2 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU2_2 l2 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU2_3 l2 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
 XK2 tail q2 l2 vss sg13_lv_nmos w=4u l=0.13u
-XU3_0 l3 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU3_1 l3 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU3_2 l3 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU3_3 l3 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU3_4 l3 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU3_5 l3 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU3_6 l3 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU3_7 l3 ibias vss vss sg13_lv_nmos w=4u l=2.5u
+XU3_0 l3 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU3_1 l3 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU3_2 l3 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU3_3 l3 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU3_4 l3 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU3_5 l3 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU3_6 l3 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU3_7 l3 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
 XK3 tail q3 l3 vss sg13_lv_nmos w=8u l=0.13u
-XU4_0 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_1 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_2 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_3 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_4 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_5 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_6 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_7 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_8 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_9 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_10 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_11 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_12 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_13 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_14 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU4_15 l4 ibias vss vss sg13_lv_nmos w=4u l=2.5u
+XU4_0 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_1 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_2 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_3 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_4 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_5 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_6 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_7 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_8 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_9 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_10 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_11 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_12 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_13 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_14 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU4_15 l4 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
 XK4 tail q4 l4 vss sg13_lv_nmos w=16u l=0.13u
-XU5_0 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_1 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_2 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_3 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_4 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_5 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_6 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_7 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_8 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_9 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_10 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_11 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_12 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_13 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_14 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_15 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_16 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_17 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_18 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_19 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_20 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_21 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_22 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_23 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_24 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_25 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_26 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_27 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_28 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_29 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_30 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
-XU5_31 l5 ibias vss vss sg13_lv_nmos w=4u l=2.5u
+XU5_0 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_1 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_2 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_3 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_4 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_5 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_6 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_7 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_8 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_9 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_10 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_11 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_12 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_13 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_14 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_15 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_16 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_17 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_18 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_19 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_20 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_21 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_22 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_23 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_24 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_25 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_26 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_27 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_28 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_29 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_30 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+XU5_31 l5 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
 XK5 tail q5 l5 vss sg13_lv_nmos w=32u l=0.13u
 .ends negr

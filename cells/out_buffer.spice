@@ -14,8 +14,8 @@ XMfn vdd gn outn vss sg13_lv_nmos w=12u l=0.13u ng=6 ; same
 
 * current sinks, 16 to 1 off the local diode
 XMd ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=1     ; 2.5 uA/um keeps Vdsat near 0.12 V at ss_cold
-XMsp outp ibias vss vss sg13_lv_nmos w=64u l=0.5u ng=16  ; 16 diode fingers for 160 uA, L long enough for the mirror to hold
-XMsn outn ibias vss vss sg13_lv_nmos w=64u l=0.5u ng=16  ; same
+XMsp outp ibias vss vss sg13_lv_nmos w=60u l=0.5u ng=15  ; 15 diode fingers for 150 uA, L long enough for the mirror to hold; 160 uA put the power row at its limit
+XMsn outn ibias vss vss sg13_lv_nmos w=60u l=0.5u ng=15  ; same
 
 * wiring
 XWxp xp vss cparasitic c=2f

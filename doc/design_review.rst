@@ -2,8 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it (R1 to R11), and a
-second reading of the plan added C1 to C5. Each row gives the failing case, its severity, the
-fix or the reason for none, and the test or run that covers it. "signoff" means a bench of
+second reading of the plan added C1 to C5. The revision with AC-coupled gyrator gates was
+reviewed in the same way (S1 to S5), the first cut's own review gave F1 to F6, and the fixed
+negative conductance on x (negx) was reviewed before it was sized (N1 to N6).
+Each row gives the failing case, its severity, the fix or the reason for none, and the test
+or run that covers it. "signoff" means a bench of
 ``signoff/lanvara.toml``; the figures themselves are in the README's results table.
 
 .. list-table::
@@ -98,7 +101,7 @@ fix or the reason for none, and the test or run that covers it. "signoff" means 
        passes start-up.
      - serious
      - Separate senses for x and y, each driving the tails of the pair whose drains it holds.
-       Start-up fails unless both common modes end between 0.65 and 0.9 V with positive
+       Start-up fails unless both common modes end between 0.55 and 0.85 V with positive
        headroom.
      - signoff startup (startup_x_common_mode, startup_y_common_mode, startup_headroom).
    * - C3
@@ -121,3 +124,111 @@ fix or the reason for none, and the test or run that covers it. "signoff" means 
      - serious
      - tune also trims to 2.402 and 2.480 GHz at the Q = 20 code and prints how far it lands.
      - signoff tune (reach_2402, reach_2480 at every corner).
+   * - S1
+     - The planned Gm puts the top of the range near 2.5 GHz, not the 3.1 GHz the corner
+       spread needs.
+     - serious
+     - Light degeneration (gm Rs/2 near 0.07) and AC-coupled gates that free the pairs' Vds;
+       the top of band 3 is 2.62 GHz at tt. Not closed at ss_hot, where the top stays near
+       2.17 GHz (doc/notes/gyrator-corner-spread.md).
+     - signoff tune (f0_high, reach_2402, reach_2480 at every corner).
+   * - S2
+     - Degeneration gives no spread credit, because rppd moves with the MOS corner.
+     - serious
+     - None taken. The band plan was set from measured tune runs at ss_hot and ff_cold.
+     - signoff tune at every corner; ``make crossings``.
+   * - S3
+     - A 0.25 V tail share forces wide tails that bring back the common-mode oscillation.
+     - serious
+     - Tails keep the first cut's 40 um at 10 uA/um and sit at 0.23 to 0.27 V from the gate
+       level replica; x and y sit a tail Vgs plus 0.2 V up. 20 fF feed-forward caps on each
+       sense; at 10 fF the common-mode phase passes 90 degrees near 400 MHz.
+     - ``make block BLOCK=core_cm`` at every corner; signoff startup (startup_headroom,
+       startup_cm_ripple).
+   * - S4
+     - Gate bias resistors at an f0/50 corner eat the Q0 budget.
+     - serious
+     - 40 kohm gate bias resistors (corner near 13 MHz) and a per-node loss budget in the
+       gyrator's comments. Q0 is 3.2 to 3.8, held by the pairs' own gm/gds, not 5 to 7
+       (doc/notes/gyrator-q0-drain-conductance.md).
+     - signoff qtune (q_low), mc_q20, mc_q40; ``make spread``.
+   * - S5
+     - f0 pull is dominated by the gyrator's Gx Gy term.
+     - serious
+     - The x loss is cancelled by a fixed negative conductance on x (negx, N1 to N6), and the
+       negr's gate-coupling lead makes its own capacitance fall with the code
+       (doc/notes/f0-pull-low-q0.md).
+     - signoff qtune (f0_pull at every corner); ``make block BLOCK=negr_admittance``.
+   * - F1
+     - x and y common modes swing rail to rail at about 100 MHz during the supply ramp.
+     - serious
+     - Not fixed. The revised core still oscillates in common mode for about 0.3 us while
+       its bias current comes up. The project's row startup_cm_ripple (the common modes'
+       ripple about their 20 ns running mean after the ramp, at most 20 mV) measures it and
+       stands on the pending list (doc/notes/gyrator-common-mode-oscillation.md).
+     - signoff startup (startup_cm_ripple at every corner); ``make block BLOCK=core_cm``.
+   * - F2
+     - The typical Q = 20 code gives Q near 67 at ff_cold, close to oscillation.
+     - lesser
+     - None needed for the rows, which name their held codes. The start-up and stability
+       runs at ff_cold show the held setting there.
+     - signoff startup and stab_decaying at ff_cold.
+   * - F3
+     - The start-up deck saved every node and ran past its 30 minutes at ff_cold.
+     - serious
+     - The deck saves only the vectors it reads. The slowness came from the varactors' NQS
+       charges, which held every step near 20 ps; chgtol 1e-12 removes it
+       (doc/notes/startup-run-time.md), and the whole sign-off runs in about 15 minutes.
+     - The CI run time.
+   * - F4
+     - The bench fixture was written twice.
+     - lesser
+     - The command benches use fixture_filter from benches/fixture.spice with alterparam and
+       reset, and lanvara/spice.py reads supply and temperature from benches/corners.
+     - signoff held (compares the trim path's codes with the decks' fixture at tt).
+   * - F5
+     - qtune did not retune vtune when its Q = 40 code stepped down.
+     - lesser
+     - vtune is retuned at each lower code, and the pull is taken at the final setting.
+     - signoff qtune (bench.log names f0 at the final code).
+   * - F6
+     - The Q spread came from the current references.
+     - serious
+     - Bias tree and core diode sized for matching (0.2 and 0.3 percent a copy), a load
+       reference diode four times larger. The one-group-at-a-time rerun is ``make spread``.
+     - signoff mc_q20 (q20_spread), mc_q40; ``make spread`` (doc/spread.md).
+   * - N1
+     - negx as first drawn (AC-coupled drains) adds 20 to 22 fF on x and costs 7 percent of
+       the top of the range, so tt no longer reaches 2.480 GHz.
+     - serious
+     - negx's drains sit on x directly with its fixed 80 uA carried by the x loads, so no
+       coupling capacitor or drain node loads x; by its device sizes about 6 fF remain (not
+       measured alone). The top of band 3 at tt is 2.62 GHz.
+     - signoff tune at tt (f0_high, reach_2480).
+   * - N2
+     - negx's pair and wide PMOS loads add 0.4 dB of noise figure at ss_hot.
+     - lesser
+     - No PMOS loads of its own; the x loads grow by 7 percent.
+     - signoff noise at every corner.
+   * - N3
+     - With the loss cut by negx a 5 uA code step moves x by about 0.026.
+     - lesser
+     - Not fixed: the DAC unit is 6 uA so that ff_cold reaches Q = 40; the held-code check
+       holds the Q = 20 code within half a step at tt.
+     - signoff held (held_q20_step); qtune.
+   * - N4
+     - Cutting the DAC from ff_cold leaves ss_hot short of x = 1.15.
+     - lesser
+     - The DAC keeps 63 units of 6 uA (378 uA); power is held at tt by the power row.
+     - signoff power, qtune (q_best at ss_hot).
+   * - N5
+     - negx's tail has little headroom on the negr's replica level.
+     - lesser
+     - negx runs at the gyrator pairs' density and takes the gyrator's gate level, so its tail
+       sits at the gyrator tails' 0.23 to 0.27 V.
+     - signoff startup (startup_headroom).
+   * - N6
+     - A raised Q0 buys no q20_spread margin by itself, because the loss term is unchanged.
+     - lesser
+     - The spread is held by matching the references (F6), not by Q0.
+     - signoff mc_q20; ``make spread``.

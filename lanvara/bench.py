@@ -64,20 +64,25 @@ def qtune(context, filter_):
     context.note(f"q_min: band {setting.band} vtune {vtune:.4f} code 0 f0 {lowest.f0 / 1e9:.4f} GHz")
     say("q_min", lowest.q)
 
-    # pull between the lowest code and the q_high code, band and vtune held
-    held = filter_.measure([replace(setting, code=0)])[0]
-
-    # ringing at the q_high code; step down until it decays
+    # ringing at the q_high code; step down, retuning vtune, until it decays
     code = setting.code
     decay = filter_.ring(setting, result.f0)
     while decay < 1 and code > 0:
         code -= 1
         context.note(f"q_high: ringing grows at code {code + 1}, trying code {code}")
-        setting = replace(setting, code=code)
-        result = filter_.measure([setting])[0]
+        notes = []
+        vtune, result = trim.tune_vtune(filter_.measure, setting.band, code, TARGET, vmax, notes)
+        for note in notes:
+            context.note(f"q_high: target not reached: {note}")
+        setting = replace(setting, vtune=vtune, code=code)
         decay = filter_.ring(setting, result.f0)
+    context.note(f"q_high: band {setting.band} vtune {setting.vtune:.4f} code {setting.code} "
+                 f"f0 {result.f0 / 1e9:.4f} GHz")
     say("q_high", result.q)
     say("ring_decay_db", decay)
+
+    # pull between the lowest code and the q_high code, band and vtune held
+    held = filter_.measure([replace(setting, code=0)])[0]
     say("f0_pull_pct", abs(result.f0 - held.f0) / held.f0 * 100)
 
     # best decaying Q at this band and vtune

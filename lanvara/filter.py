@@ -13,33 +13,18 @@ SETTLE = 3e-9
 
 
 def fixture(vdd, source="Vin emfp 0 dc 0 ac 0.5", offset=0.0):
-    pins = []
-    for k in range(6):
-        pins.append(f"Vq{k} ql{k} 0 dc 0\nXpq{k} ql{k} q{k} fixture_pin")
+    """The decks' own fixture_filter, with the setting as parameters that alters() changes."""
     return f"""Vdd vdd 0 dc {vdd}
-XR vdd iref fixture_reference
 {source}
 Ein emfn 0 emfp 0 -1
-XS emfp emfn inp inn fixture_source offset={offset}
-XDUT vdd 0 inp inn outp outn iref q0 q1 q2 q3 q4 q5 b0 b1 vtune lanvara
-XMp vdd 0 outp fixture_mixer
-XMn vdd 0 outn fixture_mixer
-{chr(10).join(pins)}
-Vb0 bl0 0 dc 0
-Xpb0 bl0 b0 fixture_pin
-Vb1 bl1 0 dc 0
-Xpb1 bl1 b1 fixture_pin
-Vvt vtl 0 dc 0
-Xpvt vtl vtune fixture_pin
+.param code=0 band=0 vtune=0
+XF vdd emfp emfn outp outn fixture_filter code={{code}} band={{band}} vtune={{vtune}} offset={offset}
 """
 
 
-def alters(setting, vdd):
-    lines = [f"alter vq{k} dc = {vdd if (setting.code >> k) & 1 else 0}" for k in range(6)]
-    lines.append(f"alter vb0 dc = {vdd if setting.band & 1 else 0}")
-    lines.append(f"alter vb1 dc = {vdd if setting.band & 2 else 0}")
-    lines.append(f"alter vvt dc = {setting.vtune:.6f}")
-    return lines
+def alters(setting):
+    return [f"alterparam code={setting.code}", f"alterparam band={setting.band}",
+            f"alterparam vtune={setting.vtune:.6f}", "reset"]
 
 
 class Filter:
@@ -50,7 +35,7 @@ class Filter:
     def _ac(self, settings, sweeps):
         control = [".control"]
         for index, (setting, sweep) in enumerate(zip(settings, sweeps)):
-            control += alters(setting, self.vdd)
+            control += alters(setting)
             control += [sweep, "let h = v(outp) - v(outn)", f"wrdata ac{index}.txt real(h) imag(h)",
                         "destroy all"]
         control.append(".endc")
@@ -78,7 +63,7 @@ class Filter:
 
     def _transient(self, name, setting, source, stop):
         """Differential output of a transient on a uniform 2 ps grid, as (t, v)."""
-        control = [".control", *alters(setting, self.vdd),
+        control = [".control", *alters(setting),
                    f"tran 2p {stop:.4e} 0 5p",
                    "linearize v(outp) v(outn)",
                    "let h = v(outp) - v(outn)", f"wrdata {name}.txt h", ".endc"]
@@ -102,7 +87,7 @@ class Filter:
 
     def noise_figure(self, setting, frequency):
         offset = 16.85 - self.context.temp
-        control = [".control", *alters(setting, self.vdd),
+        control = [".control", *alters(setting),
                    f"noise v(outp,outn) vin lin 1 {frequency:.6e} {frequency:.6e}",
                    "setplot noise1", "let inoise = inoise_spectrum",
                    'echo "inoise = $&inoise"', ".endc"]

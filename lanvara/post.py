@@ -4,6 +4,7 @@
 FOLDER defaults to $SIGNOFF_DIR. Exits non-zero when a file is missing or garbled.
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -99,7 +100,8 @@ def stab_long(folder):
 def headroom_mv(path):
     """Smallest Vds - Vdsat over the IP's conducting MOS devices in a 'show all' listing.
 
-    Skipped: the DAC's drain switches (triode by design) and the bench's mixer switches.
+    Skipped: the DAC's drain switches and the lower devices of the core diode's stacked strings
+    (triode by design), and the bench's mixer switches.
     """
     devices = []
     block = []
@@ -116,10 +118,29 @@ def headroom_mv(path):
                 device[words[0]] = float(value)
     margins = [abs(d["vds"]) - abs(d["vdss"]) for d in devices
                if {"ids", "vds", "vdss"} <= d.keys() and abs(d["ids"]) > 1e-6
-               and ".xn.xk" not in d["name"] and "xf.xm" not in d["name"]]
+               and ".xn.xk" not in d["name"] and not re.search(r"\.xn\.xd\d[bc]\.", d["name"])
+               and "xf.xm" not in d["name"]]
     if not margins:
         raise MeasurementError(f"{path}: no MOS operating points")
     return min(margins) * 1e3
+
+
+def common_mode_ripple(t, v, start, window=20e-9):
+    """Largest peak-to-peak of v about its running mean over `window`, after `start`.
+
+    Bias settling is slow against the window and drops out; a common-mode oscillation of the
+    gyrator (tens to hundreds of MHz) does not.
+    """
+    step = np.median(np.diff(t))
+    count = max(int(round(window / step)), 3)
+    if t.size < 3 * count:
+        raise MeasurementError("record too short for the ripple window")
+    mean = np.convolve(v, np.ones(count) / count, mode="same")
+    keep = (t >= start + window) & (t <= t[-1] - window)
+    deviation = (v - mean)[keep]
+    if deviation.size == 0:
+        raise MeasurementError("nothing left after the ramp for the ripple window")
+    return float(deviation.max() - deviation.min())
 
 
 def startup(folder):
@@ -139,6 +160,8 @@ def startup(folder):
     last_out = t[outside].max() if outside.any() else t[0]
     start = 0.9 * RAMP_END
     say("settle_us", max(last_out - start, 0.0) * 1e6)
+    ripple = max(common_mode_ripple(t_all, table[:, 2 * k + 1], 0.9 * RAMP_END) for k in (0, 1))
+    say("cm_ripple_mv", ripple * 1e3)
     say("xcm_v", final[0])
     say("ycm_v", final[1])
     say("headroom_mv", headroom_mv(folder / "operating.txt"))

@@ -5,18 +5,22 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["gyrator", "negr", "varbank", "lanvara_core", "gm_in", "bias_tree", "out_buffer"]
+CELLS = ["gyrator", "negr", "negx", "varbank", "lanvara_core", "gm_in", "bias_tree", "out_buffer"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-CORNERS = {
-    "tt": ("tt", 1.2, 27),
-    "ss_cold": ("ss", 1.08, -20),
-    "ss_hot": ("ss", 1.08, 85),
-    "ff_cold": ("ff", 1.32, -20),
-}
+CORNER_FOLDER = ROOT / "benches" / "corners"
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def corner_conditions(text):
+    """Supply and temperature from a corner header's .param vdd and .temp lines."""
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M)
+    temp = re.search(r"^\.temp\s+([0-9.eE+-]+)", text, re.M)
+    if not vdd or not temp:
+        raise SimulationError("corner header lacks '.param vdd=' or '.temp'")
+    return float(vdd.group(1)), float(temp.group(1))
 
 
 class Context:
@@ -39,17 +43,18 @@ class Context:
             return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                        os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
                        float(os.environ["SIGNOFF_TEMP"]), os.environ.get("SIGNOFF_CORNER", "?"))
-        if corner not in CORNERS:
-            raise SimulationError(f"no signoff environment and no known corner: {corner!r}")
+        corner_file = CORNER_FOLDER / f"{corner}.spice"
+        if not corner or not corner_file.is_file():
+            raise SimulationError(f"no signoff environment and no corner file for {corner!r}")
         folder = ROOT / "build" / "benches" / corner / bench
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
-        corner_text = (ROOT / "benches" / "corners" / f"{corner}.spice").read_text()
+        corner_text = corner_file.read_text()
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         header.write_text(corner_text.replace("$PDK_ROOT", pdk))
         netlist = folder / "cells.spice"
         netlist.write_text("".join(f".include {ROOT / 'cells' / name}.spice\n" for name in CELLS))
-        _, vdd, temp = CORNERS[corner]
+        vdd, temp = corner_conditions(corner_text)
         return cls(folder, header, netlist, vdd, temp, corner)
 
     def note(self, text):
@@ -74,7 +79,7 @@ class Context:
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'lanvara.spice'}",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
-            ".options method=gear reltol=1e-4",
+            ".options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-12",
             body,
             ".end",
         ])

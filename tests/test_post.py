@@ -63,6 +63,18 @@ def test_headroom_keeps_repeated_names_apart(tmp_path):
     assert post.headroom_mv(path) == pytest.approx(30, abs=1e-6)
 
 
+def test_headroom_skips_the_stacked_diode(tmp_path):
+    path = tmp_path / "operating.txt"
+    path.write_text(SHOW_ALL + """
+     device n.xf.xdut.xc.xn.xd0c. n.xf.xdut.xc.xn.xd0a.
+        ids              1.7e-06              1.7e-06
+        vds                0.035                 0.40
+       vdss                 0.20                 0.20
+""")
+    # the stack's bottom device is in triode by design; its top device still counts
+    assert post.headroom_mv(path) == pytest.approx(30, abs=1e-6)
+
+
 def test_headroom_without_devices_fails(tmp_path):
     path = tmp_path / "operating.txt"
     path.write_text("nothing here\n")
@@ -100,6 +112,24 @@ def test_startup_settle_known_answer(tmp_path, capsys):
     assert result["settle_us"] == pytest.approx(1.0, abs=0.02)
     assert result["xcm_v"] == pytest.approx(0.8, abs=1e-3)
     assert result["ycm_v"] == pytest.approx(0.81, abs=1e-3)
+    assert result["cm_ripple_mv"] < 5
+
+
+@pytest.mark.parametrize("swing", [0.0, 0.4])
+def test_common_mode_ripple_catches_an_oscillation(swing):
+    t = np.arange(0, 1e-6, 1e-9)
+    settle = 0.6 * (1 - np.exp(-t / 150e-9))
+    burst = (t > 150e-9) & (t < 250e-9)
+    v = settle + np.where(burst, swing / 2 * np.sin(2 * np.pi * 100e6 * t), 0.0)
+    ripple = post.common_mode_ripple(t, v, 90e-9)
+    # the slow settle alone stays within a few mV; the burst reads its own swing
+    assert ripple == pytest.approx(swing, abs=0.05 * swing + 0.005)
+
+
+def test_common_mode_ripple_on_a_short_record_fails():
+    t = np.arange(0, 30e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        post.common_mode_ripple(t, np.zeros_like(t), 0.0)
 
 
 def test_unknown_kind_is_refused():

@@ -3,10 +3,10 @@
 .include benches/fixture.spice
 
 * supply, reference and gate bias
-* vcm per corner: tt 0.80 V, ss_cold 0.87 V, ss_hot 0.83 V, ff_cold 0.78 V (picked by supply and temperature)
+* vcm per corner from the bias tree: tt 0.705 V, ss_cold 0.812 V, ss_hot 0.754 V, ff_cold 0.651 V (picked by supply and temperature)
 Vdd vdd 0 {vdd}
 Ib vdd ibias dc 10u
-Bvcm vcm 0 v = {vdd} > 1.3 ? 0.78 : ({vdd} < 1.1 ? (temper < 30 ? 0.87 : 0.83) : 0.80)
+Bvcm vcm 0 v = {vdd} > 1.3 ? 0.651 : ({vdd} < 1.1 ? (temper < 30 ? 0.812 : 0.754) : 0.705)
 
 * balanced drive through the 100 ohm source
 Vin drive 0 dc 0 ac 1
@@ -17,8 +17,8 @@ Xsource emfp emfn inp inn fixture_source
 Xdut vdd 0 inp inn xp xn ibias vcm gm_in
 
 * drains held at the tank common mode, an AC short at x
-Vxp xp 0 dc 0.8 ac 0
-Vxn xn 0 dc 0.8 ac 0
+Vxp xp 0 dc 0.6 ac 0
+Vxn xn 0 dc 0.6 ac 0
 
 * half the differential drain current as a voltage for .noise
 Hp half 0 Vxp -0.5
@@ -32,8 +32,8 @@ echo "vcm_v = $&vcm_v"
 echo "tail_ua = $&tail_ua"
 
 * headroom with the drains at the low end of the x common mode
-alter vxp dc = 0.75
-alter vxn dc = 0.75
+alter vxp dc = 0.55
+alter vxn dc = 0.55
 op
 let m1 = @n.xdut.xm1.nsg13_lv_nmos[vds] - @n.xdut.xm1.nsg13_lv_nmos[vdss]
 let m2 = @n.xdut.xm2.nsg13_lv_nmos[vds] - @n.xdut.xm2.nsg13_lv_nmos[vdss]
@@ -47,8 +47,8 @@ if mt < margin
 end
 let headroom_mv = 1e3*margin
 echo "headroom_mv = $&headroom_mv"
-alter vxp dc = 0.8
-alter vxn dc = 0.8
+alter vxp dc = 0.6
+alter vxn dc = 0.6
 
 * gm per device: idiff = (ip - in)/2 into the drains over the differential emf, times 2
 ac lin 1 2.44e9 2.44e9

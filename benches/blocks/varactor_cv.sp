@@ -1,9 +1,9 @@
 * varactor unit C-V at 2.44 GHz
-* Gate at 0.8 V with a 1 V AC drive, source and drain on the swept control node, body at 0.
+* Gate at 0.7 V with a 1 V AC drive, source and drain on the swept control node, body at 0.
 * We use rfmode=1 because only the kit's RF model has the NQS channel and the gate
 * resistance. The quasi-static model shows Q of several hundred.
 
-.param vgate=0.8
+.param vgate=0.7
 
 vsup sup 0 {vdd}
 vctl ctl 0 dc 0

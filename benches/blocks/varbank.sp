@@ -2,7 +2,7 @@
 .include cells/varbank.spice
 .include benches/fixture.spice
 
-.param vycm=0.8
+.param vycm=0.7
 
 vsup sup 0 {vdd}
 

@@ -1,0 +1,126 @@
+"""Q spread at the held Q = 20 code with the kit's MOS mismatch on in one group of devices at a time.
+
+    python3 -m lanvara.spread [--samples 30] [--jobs 4]
+Each group runs in its own folder under build/spread; the table goes to standard output.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .measure import MeasurementError
+from .spice import ROOT, CELLS
+
+SEED = 11
+MOS = re.compile(r"^(X\w+)\s.*\bsg13_lv_[np]mos\b")
+
+# group name: (cell file, instance pattern)
+GROUPS = {
+    "load reference diode": [("gyrator", r"XPd$")],
+    "load reference units": [("gyrator", r"XRef\d+$")],
+    "PMOS loads": [("gyrator", r"XP[xy][pn]$")],
+    "gyrator pairs": [("gyrator", r"XM[12][pn]$")],
+    "gyrator tails": [("gyrator", r"XT[12][pn]$")],
+    "sense sinks": [("gyrator", r"XS[xy]\d+$")],
+    "gate level replica": [("gyrator", r"X(Pg|Mg)$")],
+    "core local diode": [("negr", r"XD\d+\w*$")],
+    "DAC units and switches": [("negr", r"X(U|K)\w+$")],
+    "negr pair, loads, replica": [("negr", r"X(Mp|Mn|Lp|Ln|Rp\d|Pd|Pr|Mr)$")],
+    "varactors": [("varbank", r"XM\w+$")],
+    "bias tree": [("bias_tree", r"X\w+$")],
+    "input pair": [("gm_in", r"X\w+$")],
+    "buffer": [("out_buffer", r"X\w+$")],
+    "every device": [(name, r"X\w+$") for name in CELLS],
+}
+
+
+def scratch_cells(folder, group):
+    """Copies of the cells with mm_ok=0 on every MOS device outside the group."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in CELLS:
+        patterns = [re.compile(p) for cell, p in group if cell == name]
+        lines = []
+        for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
+            match = MOS.match(line)
+            if match and not any(p.match(match.group(1)) for p in patterns):
+                code, _, comment = line.partition(";")
+                code, _, dollar = code.partition("$")
+                line = code.rstrip() + " mm_ok=0"
+            lines.append(line)
+        (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
+
+
+def deck(folder, samples):
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
+    includes = "".join(f".include {folder / name}.spice\n" for name in CELLS)
+    return f"""* spread: Q at the held Q = 20 code, mismatch in one group
+.lib {models}/cornerMOSlv.lib mos_tt_mismatch
+.lib {models}/cornerRES.lib res_typ
+.lib {models}/cornerCAP.lib cap_typ
+.temp 27
+.param vdd=1.2
+{includes}.include {ROOT / 'cells' / 'lanvara.spice'}
+.include {ROOT / 'benches' / 'fixture.spice'}
+.include {ROOT / 'benches' / 'held_codes.spice'}
+.options method=gear reltol=1e-4 rshunt=1e12
+Vdd vdd 0 {{vdd}}
+Vin emfp 0 dc 0 ac 0.5
+Ein emfn 0 emfp 0 -1
+XF vdd emfp emfn outp outn fixture_filter code={{q20_code}} band={{q20_band}} vtune={{q20_vtune}}
+.control
+setseed {SEED}
+let k = 0
+dowhile k < {samples}
+  reset
+  ac dec 2000 1.2e9 4.5e9
+  let h = v(outp) - v(outn)
+  wrdata ac{{$&k}}.txt real(h) imag(h)
+  destroy all
+  let k = k + 1
+end
+.endc
+.end
+"""
+
+
+def run_group(name, samples):
+    folder = ROOT / "build" / "spread" / re.sub(r"\W+", "_", name).strip("_")
+    scratch_cells(folder / "cells", GROUPS[name])
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
+        f"osdi {osdi / n}.osdi\n" for n in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    (folder / "run.sp").write_text(deck(folder / "cells", samples))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasurementError(f"{name}: ngspice exit {result.returncode}")
+    q = np.array([measure.resonance(*measure.load_ac(folder / f"ac{k}.txt")).q for k in range(samples)])
+    return q.std(ddof=1) / q.mean(), q.mean()
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--samples", type=int, default=30)
+    parser.add_argument("--jobs", type=int, default=4)
+    arguments = parser.parse_args(argv)
+    try:
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            results = dict(zip(GROUPS, pool.map(lambda n: run_group(n, arguments.samples), GROUPS)))
+    except (MeasurementError, OSError) as error:
+        print(f"spread failed: {error}", file=sys.stderr)
+        return 1
+    print(f"| mismatch on | sigma/mean of Q | mean Q |\n|---|---|---|")
+    for name, (spread, mean) in results.items():
+        print(f"| {name} | {spread:.3f} | {mean:.2f} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

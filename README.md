@@ -3,40 +3,44 @@
 Lanvara is an inductorless, tunable 2.4 GHz bandpass preselector for the receive path of a
 BLE-class radio, on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -20 to 85 C). It sits
 between the LNA and a passive mixer. An input transconductor drives a differential
-transistor-only gyrator resonator. A cross-coupled NMOS negative resistance, AC-coupled to the
-gyrator's internal node, sets the loaded Q through a binary tail-current DAC, and MOS
-varactors on the same node set f0, so f0 and Q tune almost independently. Every code pin is
-static; there is no logic.
+transistor-only gyrator resonator. A cross-coupled NMOS negative resistance, AC-coupled to
+the gyrator's internal node y, sets the loaded Q through a binary tail-current DAC, and MOS
+varactors on the same node set f0, so f0 and Q tune almost independently. A second, fixed
+negative conductance on the tank node x cancels part of the x loss, which takes most of the
+f0 pull with the Q code away. Every code pin is static; there is no logic.
 
 ```
-               +---------------------------- lanvara_core -----------------------------+
- inp --||--> gm_in --> x (tank node) <==> gyrator <==> y (internal node)               |
- inn --||-->                |                          |   \                           |
-               |            |                    negr (||cap_cmim)   varbank           |
-               |            |                      q0..q5            b0 b1 vtune       |
-               +------------|----------------------------------------------------------+
-                            +--||--> out_buffer --> outp, outn --> passive mixer
+               +-------------------------------- lanvara_core ---------------------------------+
+ inp --||--> gm_in --> x (tank node) <==> gyrator <==> y (internal node)                        |
+ inn --||-->       |     |    (gates AC-coupled,       |   \                                     |
+                   |   negx    biased from vg)       negr (||cap_cmim)   varbank                 |
+                   |   (fixed)                       q0..q5               b0 b1 vtune            |
+                   +-------------------------------------------------------------------------------+
+                         +--||--> out_buffer --> outp, outn --> passive mixer
  iref --> bias_tree --> ibias_gm, ibias_core, ibias_buf, vcm, vbuf
 ```
 
-This is the first cut on transistors. It does its job at typical; the corners, the layout,
-the Verilog-A model and the error budget come later. What is missing or missed is listed in
-`signoff/pending`, which CI prints.
+The gyrator's pairs take their gates through cap_cmim from the node that drives them and are
+biased from a gate level vg, a replica of a pair slice over 0.25 V, so the drains no longer sit
+at a gate voltage and every device keeps its saturation margin at 1.08 V. What is missing or
+missed is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
 
 Each block is one hand-written subcircuit in `cells/`, with the reason for each size beside
-the device. `benches/fixture.spice` holds the bench's source, mixer load, reference and pins.
+the device. `benches/fixture.spice` holds the bench's source, mixer load, reference, pins and
+the whole-filter fixture that every bench uses.
 
 | subcircuit | ports | what it is |
 |---|---|---|
-| `gm_in` | vdd vss inp inn xp xn ibias vcm | NMOS pair (24 um, 0.3 um) with a 350 uA tail, inputs AC-coupled by 2.4 pF, drains on x |
-| `gyrator` | vdd vss xp xn yp yn ibias | two degenerated NMOS pairs (20 um, 0.2 um, about 420 uA a device), PMOS current-source loads, one common-mode sense for x and one for y |
-| `negr` | vdd vss yp yn q0..q5 ibias | 12 um by 0.13 um cross-coupled pair, drains to y through 0.49 pF, gates from the opposite y through 100 fF; 6-bit tail DAC, 5 uA LSB; the core's local bias diode |
-| `varbank` | vss yp yn b0 b1 vtune | inversion-mode sg13_lv_nmos varactors: b0 one unit, b1 two, vtune 1.5 |
-| `lanvara_core` | vdd vss xp xn q0..q5 b0 b1 vtune ibias | gyrator, negr and varbank, the cell to be drawn |
-| `bias_tree` | vdd vss iref ibias_gm ibias_core ibias_buf vcm vbuf | simple mirrors from the 10 uA reference and two replica bias voltages |
-| `out_buffer` | vdd vss xp xn outp outn ibias vbuf | NMOS source followers, gates AC-coupled from x, 2 x 160 uA sinks |
+| `gm_in` | vdd vss inp inn xp xn ibias vcm | NMOS pair (24 um, 0.3 um) with a tail of about 330 uA, inputs AC-coupled by 2.4 pF, drains on x |
+| `gyrator` | vdd vss xp xn yp yn ibias vg | two NMOS pairs (24 um, 0.2 um, about 400 uA a device, gm Rs/2 near 0.07), gates coupled by 300 fF and biased through 40 kohm from vg, PMOS current-source loads (0.3 um), one common-mode sense for x and one for y, each driving the tails of the pair whose drains it holds; the gate level replica |
+| `negr` | vdd vss yp yn q0..q5 ibias | 14.5 um by 0.13 um cross-coupled pair, drains to y through 0.49 pF, gates from the opposite y through 150 fF; 6-bit tail DAC, 6 uA LSB; the core's local diode (six strings of three units) |
+| `negx` | vss xp xn vg ibias | fixed cross-coupled pair on x (2.1 um by 0.2 um, 80 uA), gates from the opposite x through 55 fF, drains on x |
+| `varbank` | vss yp yn b0 b1 vtune | inversion-mode sg13_lv_nmos varactors on y: b0 one unit, b1 two, vtune 1.5 |
+| `lanvara_core` | vdd vss xp xn q0..q5 b0 b1 vtune ibias | gyrator, negr, negx and varbank, the cell to be drawn |
+| `bias_tree` | vdd vss iref ibias_gm ibias_core ibias_buf vcm vbuf | mirrors from the 10 uA reference sized for matching, and two replica bias voltages |
+| `out_buffer` | vdd vss xp xn outp outn ibias vbuf | NMOS source followers, gates AC-coupled from x, 2 x 150 uA sinks |
 | `lanvara` | vdd vss inp inn outp outn iref q0..q5 b0 b1 vtune | top level |
 
 The pins: band code b1 b0 (a pin at 0 V switches its varactor units on, so band 0 is the
@@ -44,52 +48,67 @@ lowest f0 and band 3 the highest), Q code q5..q0 (CMOS levels), vtune from 0 to 
 is a higher f0). Until the core is drawn, x, y and every net between blocks carry kit
 `cparasitic` wire loads.
 
-Three choices differ from the plan. The negr gates are coupled from the opposite y node
-rather than from the other drain: y is held at tens of ohms by the gyrator below the band, so
-the pair cannot close a low-frequency loop there. The pair is 1.6 um2 rather than 0.5 um2,
-because its own capacitance at y barely moves with the code and the smaller pair could not
-reach x above 1. Small feed-forward capacitors across the common-mode senses stop a
-common-mode oscillation of the gyrator (doc/notes/gyrator-common-mode-oscillation.md).
+Five choices differ from the plan, each with its reason in doc/notes/ or doc/design_review.rst:
+
+- x and y sit a tail Vgs plus 0.2 V up, 0.61 to 0.75 V over the corners, not 0.6 V, so the
+  first cut's DC-coupled varactor bank keeps its on units about 0.3 V past threshold. An
+  AC-coupled bank lost too much of the top of the range (doc/notes/varbank-ac-coupling.md).
+- The pairs' degeneration is light (gm Rs/2 near 0.07): the top of the range at ss_hot needs
+  the Gm, and Q0 is set by the pairs' own gm/gds, which degeneration does not change.
+- Q0 is 3.2 to 3.8, not 5 to 7 (doc/notes/gyrator-q0-drain-conductance.md).
+- negx is new. It was reviewed before it was sized (N1 to N6 in doc/design_review.rst).
+- Every simulation runs with chgtol=1e-12 and rshunt=1e12 (doc/notes/startup-run-time.md,
+  doc/notes/negr-diode-string-convergence.md).
 
 ## Results
 
 All figures come from transistors: the schematic netlists with estimated wire loads, no
-layout. They were made by one whole `signoff run signoff/lanvara.toml` on commit 19ff28f
-("Per-deck tolerances for the long transients, size comments"), except the start-up rows,
-whose deck was changed after that run; they come from `signoff sim signoff/lanvara.toml startup`
-at each corner on commit 4666524. "worst" is the worst of tt, ss_cold,
-ss_hot and ff_cold.
+layout. They were made by one whole `signoff run signoff/lanvara.toml` on the design of the
+commit that adds this table, except the start-up rows, whose deck tolerance was changed after
+that run; they come from `signoff sim signoff/lanvara.toml startup` at each corner on the same
+design. At ss_hot 2.44 GHz cannot be tuned in, so the Q rows there (q_low, q_high,
+q_high_decay, f0_pull) and nf are taken at the nearest setting, band 3 with vtune at vdd,
+near 2.17 GHz; qtune's bench.log says so.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| f0_low | at most 2.402 GHz | 1.870 | 2.277 (ff_cold) | met |
-| f0_high | at least 2.480 GHz | 2.562 | 1.949 (ss_hot) | missed at ss_cold, ss_hot |
-| q_low | at most 8 | 3.24 | 3.59 (ff_cold) | met |
-| q_high | at least 40 | 43.2 | 6.0 (ss_hot) | missed at ss_cold, ss_hot |
-| q_high_decay | at least 1 dB | 31.2 | 30.3 (ff_cold) | met |
-| f0_pull | at most 2 % | 2.69 | 5.50 (ss_cold) | missed at every corner |
-| q20_spread | at most 0.12 | 0.180 (30 samples) | | missed |
-| q40_decay | at least 1 dB | 1.53 (worst of 30 samples) | | met |
-| nf | at most 20 dB | 19.4 | 21.4 (ss_hot) | missed at ss_hot |
-| power | at most 3.6 mW | 3.46 | | met |
-| func_typical | at least 10 dB | 12.1 | | met |
-| func_corners | at least 10 dB | 12.1 | -7.2 (ss_cold) | missed at ss_cold, ss_hot |
-| stability | at most 10 mV | 0.11 | 0.40 (ff_cold) | met |
-| startup | at most 2 us | 1.09 | 1.33 (ss_hot) | met at tt, ss_cold, ss_hot; not measured at ff_cold (run time) |
-| q100 (stretch) | at least 100 | 319 | | met at tt |
-| p1db, model_f0, iip3 | | | | not built (model) |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| f0_low | at most 2.402 GHz | 2.012 | 1.953 | 1.685 | 2.305 | met |
+| f0_high | at least 2.480 GHz | 2.642 | 2.547 | 2.180 | 3.076 | missed at ss_hot |
+| q_low | at most 8 | 3.63 | 3.72 | 3.17 | 3.53 | met |
+| q_high | at least 40 | 42.4 | 40.0 | 47.7 | 44.0 | met (ss_hot off 2.44 GHz) |
+| q_high_decay | at least 1 dB | 31.7 | 33.5 | 24.9 | 30.5 | met |
+| f0_pull | at most 2 % | 0.96 | 1.20 | 1.57 | 0.73 | met |
+| q20_spread | at most 0.12 | 0.074 (30 samples) | | | | met |
+| q40_decay | at least 1 dB | 1.67 (worst of 30 samples) | | | | met |
+| nf | at most 20 dB | 19.4 | 18.3 | 21.0 | 17.8 | missed at ss_hot |
+| power | at most 3.6 mW | 3.571 | | | | met |
+| func_typical | at least 10 dB | 12.1 | | | | met |
+| func_corners | at least 10 dB | 12.1 | 11.8 | -12.3 | 11.8 | missed at ss_hot |
+| stability | at most 10 mV | 2.44 | 2.02 | 1.88 | 2.20 | met |
+| startup | at most 2 us | 1.12 | 1.30 | 1.36 | 0.90 | met |
+| q100 (stretch) | at least 100 | 235 | | | | met at tt |
+| p1db, model_f0, iip3 | | | | | | not built (model) |
 
-Power at the Q = 20 code is 3.32 mW, so the specification's claim of Q = 20 under 2 mW is
-not met by this design. The project's own rows: the held codes at tt sit 1.1 and 1.4 MHz
-from 2.44 GHz, the Q = 20 code 0.03 code steps from Q = 20, and the Q = 40 code gives 43.2
-with 36.6 one code below; stab_decaying gives at most 1.6 mV (ff_cold); the start-up run ends with the x and y common
-modes at 0.82 to 0.88 V, and the smallest Vds over Vdsat is 67 mV at tt but -18 and -40 mV
-at ss_cold and ss_hot; tune lands within
-3.2 MHz of 2.402 and 2.480 GHz at tt and ff_cold and misses both at the slow corners.
+The project's own rows: reach_2402 and reach_2480 land within 1.3 to 4.5 MHz at tt, ss_cold
+and ff_cold and miss at ss_hot by 222 and 300 MHz; the held codes at tt sit 1.5 and 1.2 MHz
+from 2.44 GHz, the Q = 20 code 0.17 code steps from Q = 20, and the Q = 40 code gives 42.4
+with 35.0 one code below; stability_decaying gives at most 4.3 mV (ss_cold); the start-up run ends with the x and y common
+modes at 0.62 to 0.74 V, and the smallest Vds over Vdsat is 53 mV at tt and 87 mV at ff_cold
+but -23 and -36 mV at ss_cold and ss_hot, where two replica feeds sit near triode; the
+start-up common-mode ripple (startup_cm_ripple) is 1.2 to 1.6 V at every corner against its
+20 mV, from the oscillation described below. Power at the held Q = 20 code is 3.32 mW (p_q20_mw),
+so the specification's claim of Q = 20 under 2 mW is not met by this design.
 
-The filter works as intended at typical and ff_cold. At the slow corners, at 1.08 V, the
-gyrator's PMOS loads run out of headroom, Q0 falls to about 2, and the tuning range falls
-below the band, so the filter cannot be tuned in there.
+The filter works as intended at tt, ss_cold and ff_cold and at the cold crossings
+(doc/crossings.md). At ss_hot and at the hot crossings the top of the range stays near
+2.2 GHz, because the pairs' gm/Id at a fixed current falls with temperature; the four
+attempts behind this are in doc/notes/gyrator-corner-spread.md. During the supply ramp x and y
+oscillate in common mode for about 0.3 us before the bias settles; the filter then works, but
+the oscillation is not fixed (doc/notes/gyrator-common-mode-oscillation.md).
+
+The Q spread at the held Q = 20 code with the kit's mismatch on in one group of devices at a
+time (`make spread`, 30 samples at tt on the same design) is in doc/spread.md: the load
+reference diode (0.044) and the gate level replica (0.049) dominate the total of 0.073.
 
 ## Tools
 
@@ -117,17 +136,24 @@ The tests:
 
     make test
 
-Other targets: `make signoff` runs the whole sign-off; `make held-codes` regenerates
-`benches/held_codes.spice`, the typical codes that the mismatch, power, start-up and stability
-decks hold; `make block BLOCK=gm_in CORNER=ss_hot` runs one block's own bench under
-`benches/blocks/` at one corner.
+Other targets:
+
+| target | what it runs |
+|---|---|
+| `make signoff` | the whole sign-off |
+| `make held-codes` | regenerates `benches/held_codes.spice`, the typical codes that the mismatch, power, start-up and stability decks hold |
+| `make block BLOCK=gm_in CORNER=ss_hot` | one block's own bench under `benches/blocks/` at one corner (core_cm is the x and y common-mode impedance at codes 0 and 63, negr_admittance the negr's admittance at y against code) |
+| `make crossings` | each block's shortest bench and the filter's tune at the four crossing corners under `benches/corners/`, outside CI; results in doc/crossings.md |
+| `make spread` | Q at the held Q = 20 code over 30 samples with the kit's mismatch on in one group of devices at a time; results in doc/spread.md |
 
 ## How the benches work
 
 The trim searches (`tune`, `qtune`, `noise`, `func`) are command benches in
-`lanvara/bench.py`. Each picks the band at the mid Q code, bisects vtune to the target f0,
+`lanvara/bench.py`, built on the same `fixture_filter` as the decks, whose code, band and vtune
+they change with `alterparam` and `reset`. Each picks the band at the mid Q code, bisects vtune to the target f0,
 bisects the Q code on Q, and retunes vtune, repeating the code search and retune until the
-code stays put. f0 is the peak of the differential transfer from the source to outp and
+code stays put. When the Q = 40 code's ringing grows, qtune steps the code down and retunes
+vtune at each lower code. f0 is the peak of the differential transfer from the source to outp and
 outn; Q is f0 over the -3 dB bandwidth, with a biquad fit whose damping sign tells a stable
 code from one with x above 1. A search that cannot reach its target measures at the nearest
 setting and says so in bench.log in its run folder. Ringing decay is the envelope ratio over

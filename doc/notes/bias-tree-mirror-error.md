@@ -15,3 +15,5 @@ retrimmed. The outputs are now 9.7 to 11.0 uA over the corners, vcm 0.75 to 0.86
 
 ## Runs
 Transistors: `make block BLOCK=bias_tree CORNER=...` at all four corners.
+
+The tree was later resized for matching, with a 2.5 uA turn and 12 um PMOS mirrors. Its outputs are now 9.99 to 10.26 uA over the corners (doc/notes/bias-tree-matching.md).

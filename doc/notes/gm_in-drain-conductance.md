@@ -29,3 +29,9 @@ These runs used a 1 pF coupling cap. Cross-coupled MIM caps from each drain to t
 The tank at x has about 179 fF per side with this block, which is 2.74 mS of susceptance at 2.44 GHz. A shunt loss of 0.137 mS alone therefore limits the Q at node x to about 20, and the negative resistance must make up this loss on top of the gyrator's own. The spread of 0.13 to 0.146 mS over corners also moves the Q code.
 
 A cascode on each drain would give the gain of 40, but it needs its own gate bias and about 0.25 V more at x. With x at 0.75 V at ss_cold the tail needs 0.3 V and the pair about 0.25 V, so a cascode leaves no margin. It becomes possible only if the x common mode moves up to about 0.9 V or the headroom rules for the tail and pair are relaxed, which is a decision for the gyrator and the bias tree together.
+
+## With x at 0.6 V
+The figures above were taken with the drains at 0.8 V. With x moved down to 0.6 V and vcm
+from the new bias tree, `make block BLOCK=gm_in` gives 0.143 to 0.146 mS at 2.44 GHz at the
+four corners, so the conductance did not change. negx now cancels about 0.6 of the x loss,
+this term included.

@@ -29,3 +29,16 @@ doc/notes/tuning-range-after-cm-fix.md deals with.
 The figures here come from transistors, in scratch ngspice decks of the whole filter or of the
 block run at the time of the change with the corner headers of benches/corners; those decks were
 not kept. The rows that now cover the same behaviour are in doc/design_review.rst.
+
+## In the revised core: partial bias during the supply ramp
+With AC-coupled gates the AC check still passes (phase at most 82 degrees at every corner, codes
+0 and 63, `make block BLOCK=core_cm`), but the start-up run shows x and y oscillating in common
+mode, in antiphase, rail to rail at about 100 MHz from 0.2 to 0.49 us at tt. It starts as the
+core's bias current comes up and stops when ibias_core is within a few percent of its final
+value. A small or a 400 uA common-mode kick at the final bias, and a small kick with the core
+held statically at 50 or 75 percent of its current, all decay within 50 ns, so the driving-point
+phase check is not enough: the limit cycle needs the bias still moving. Raising the
+feed-forward caps to 40 fF and speeding up vcm did not remove it. Not fixed. The project's row
+startup_cm_ripple measures it (about 1.4 V at tt) and stands on the pending list.
+
+Runs: scratch copies of the start-up deck and of a kick deck at tt on the committed cells.

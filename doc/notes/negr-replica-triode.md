@@ -16,3 +16,9 @@ their codes. At tt the smallest margin is now 67 mV, set by the gyrator tails.
 ## Runs
 Transistors: the start-up bench of the first whole `signoff run` and of `signoff sim
 signoff/lanvara.toml startup --corner tt` after the fix.
+
+## Later
+With the DAC unit changed to 3 um by 3.75 um, XPd and XPr went to 32 um. At 1.08 V XPr is
+still 16 mV (ss_cold) to 30 mV (ss_hot) into triode at the top code, and the replica runs 18
+to 19 uA instead of 20. vbn is a few mV low, which the pair's 44 mV of margin absorbs
+(operating-point scratch run of the negr alone at ss_cold and ss_hot, code 63).

@@ -64,3 +64,17 @@ block bench (`make block BLOCK=varbank`) then gives, per side at 2.44 GHz:
 The tables above, for 2.4 um cells, are kept for comparison. The total C2 span now falls
 well short of 2.6 to 1, so the tuning range does not cover the corner spread, which the
 tune rows show.
+
+## With y at 0.7 V
+The revised gyrator holds y at 0.66 V (tt) to 0.74 V (ss_cold) instead of 0.8 V. The bank is
+unchanged, and `make block BLOCK=varbank` with y at 0.7 V gives, per side:
+
+| corner | on-unit overdrive | C max | C min | ratio | smallest band overlap | vtune midpoint | Q min |
+|---|---|---|---|---|---|---|---|
+| tt | 0.40 V | 237 fF | 62 fF | 3.82 | 19.5 fF | 0.33 V | 14.0 |
+| ss_cold | 0.31 V | 230 fF | 62 fF | 3.70 | 18.6 fF | 0.26 V | 13.7 |
+| ss_hot | 0.38 V | 225 fF | 62 fF | 3.63 | 18.1 fF | 0.31 V | 13.5 |
+| ff_cold | 0.42 V | 251 fF | 62 fF | 4.04 | 21.0 fF | 0.35 V | 13.5 |
+
+The on units are 0.31 V past threshold at ss_cold, a little short of the 0.35 V aimed at. y
+sits 0.04 V higher there than in this bench, so the bank in the filter has about 0.35 V.
