@@ -37,8 +37,13 @@ mode, in antiphase, rail to rail at about 100 MHz from 0.2 to 0.49 us at tt. It 
 core's bias current comes up and stops when ibias_core is within a few percent of its final
 value. A small or a 400 uA common-mode kick at the final bias, and a small kick with the core
 held statically at 50 or 75 percent of its current, all decay within 50 ns, so the driving-point
-phase check is not enough: the limit cycle needs the bias still moving. Raising the
-feed-forward caps to 40 fF and speeding up vcm did not remove it. Not fixed. The project's row
+phase check is not enough: the limit cycle needs the bias still moving. These were tried, each as a 3 us start-up run at tt on a scratch copy,
+and none removed it (ripple 1.35 to 1.39 V in every case): feed-forward caps of 40 fF; a vcm
+leg of 10 uA, which brings the input pair up with the core; 0.3 V instead of 0.25 V for the
+tails from the gate level replica; tails of 67 um by 0.5 um; sense resistors of 20 kohm; and the
+buffer's sinks switched off. A 200 uA boost of the core's diode for the first 150 ns shortened
+it to 148 mV but left x and y latched near vdd, which shows a second, latched common-mode state.
+Not fixed. The project's row
 startup_cm_ripple measures it (about 1.4 V at tt) and stands on the pending list.
 
 Runs: scratch copies of the start-up deck and of a kick deck at tt on the committed cells.
