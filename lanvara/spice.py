@@ -8,10 +8,20 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["gyrator", "negr", "negx", "varbank", "lanvara_core", "gm_in", "bias_tree", "out_buffer"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 CORNER_FOLDER = ROOT / "benches" / "corners"
+# rshunt for the core diode's stacked strings, chgtol for the varactors' NQS charges
+OPTIONS = ".options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-12"
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def write_spiceinit(folder):
+    """One thread a run, and the kit's OSDI models."""
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
 def corner_conditions(text):
@@ -61,25 +71,19 @@ class Context:
         self.log.write(text + "\n")
         self.log.flush()
 
-    def spiceinit(self, folder):
-        osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-        lines = ["set num_threads=1", "set ng_nomodcheck"]
-        lines += [f"osdi {osdi / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-        (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
     def run(self, name, body, timeout=900):
         """Run one deck; returns (folder, figures printed as 'name = value')."""
         self.count += 1
         folder = self.folder / f"{self.count:03d}_{name}"
         folder.mkdir(parents=True, exist_ok=True)
-        self.spiceinit(folder)
+        write_spiceinit(folder)
         deck = "\n".join([
             f"* {name}",
             f".include {self.header}",
             f".include {self.netlist}",
             f".include {ROOT / 'cells' / 'lanvara.spice'}",
             f".include {ROOT / 'benches' / 'fixture.spice'}",
-            ".options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-12",
+            OPTIONS,
             body,
             ".end",
         ])

@@ -9,13 +9,12 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from . import measure
 from .measure import MeasurementError
-from .spice import ROOT, CELLS
+from .spice import CELLS, OPTIONS, ROOT, write_spiceinit
 
 SEED = 11
 MOS = re.compile(r"^(X\w+)\s.*\bsg13_lv_[np]mos\b")
@@ -49,9 +48,7 @@ def scratch_cells(folder, group):
         for line in (ROOT / "cells" / f"{name}.spice").read_text().splitlines():
             match = MOS.match(line)
             if match and not any(p.match(match.group(1)) for p in patterns):
-                code, _, comment = line.partition(";")
-                code, _, dollar = code.partition("$")
-                line = code.rstrip() + " mm_ok=0"
+                line = re.split(r"[;$]", line)[0].rstrip() + " mm_ok=0"
             lines.append(line)
         (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
@@ -69,7 +66,7 @@ def deck(folder, samples):
 {includes}.include {ROOT / 'cells' / 'lanvara.spice'}
 .include {ROOT / 'benches' / 'fixture.spice'}
 .include {ROOT / 'benches' / 'held_codes.spice'}
-.options method=gear reltol=1e-4 rshunt=1e12
+{OPTIONS}
 Vdd vdd 0 {{vdd}}
 Vin emfp 0 dc 0 ac 0.5
 Ein emfn 0 emfp 0 -1
@@ -93,9 +90,7 @@ end
 def run_group(name, samples):
     folder = ROOT / "build" / "spread" / re.sub(r"\W+", "_", name).strip("_")
     scratch_cells(folder / "cells", GROUPS[name])
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
-        f"osdi {osdi / n}.osdi\n" for n in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
+    write_spiceinit(folder)
     (folder / "run.sp").write_text(deck(folder / "cells", samples))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)

@@ -31,8 +31,9 @@ block run at the time of the change with the corner headers of benches/corners; 
 not kept. The rows that now cover the same behaviour are in doc/design_review.rst.
 
 ## In the revised core: partial bias during the supply ramp
-With AC-coupled gates the AC check still passes (phase at most 82 degrees at every corner, codes
-0 and 63, `make block BLOCK=core_cm`), but the start-up run shows x and y oscillating in common
+With AC-coupled gates the AC check still passes (`make block BLOCK=core_cm` on the committed
+cells: largest phase 81.6, 80.0, 81.3 and 78.6 degrees at tt, ss_cold, ss_hot and ff_cold over
+codes 0 and 63, and at most 81 degrees at the four crossings), but the start-up run shows x and y oscillating in common
 mode, in antiphase, rail to rail at about 100 MHz from 0.2 to 0.49 us at tt. It starts as the
 core's bias current comes up and stops when ibias_core is within a few percent of its final
 value. A small or a 400 uA common-mode kick at the final bias, and a small kick with the core
