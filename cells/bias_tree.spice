@@ -23,7 +23,7 @@ XRvc tvc vss vss rppd w=0.5u l=62u                ; 32 kohm, puts the tail near 
 * buffer gate bias: a follower slice over the mixer's 0.3 V
 XPvb vbuf pd vdd vdd sg13_lv_pmos w=6.5u l=3u
 XMvb vbuf vbuf tvb vss sg13_lv_nmos w=0.63u l=0.13u ; 4 uA/um, a quarter of the followers' density
-XRvb tvb vss vss rppd w=0.5u l=250u                  ; 130 kohm, vbuf within 18 mV of its earlier level at tt and the slow corners
+XRvb tvb vss vss rppd w=0.5u l=192u                  ; 100 kohm: vbuf 70 mV lower leaves XPvb 46 mV over Vdsat at ss_cold (130 kohm left it 23 mV in triode) and the buffer sinks 90 mV
 
 * wire load
 XWpd pd vss cparasitic c=5f

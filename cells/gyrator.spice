@@ -62,11 +62,26 @@ XRef7 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XRef8 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XPd vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.3u          ; 40 uA at the loads' density, 4 times the first cut's area for matching
 
-* gate level: a pair slice over 0.25 V, so the tails keep 0.23 to 0.27 V
-* At 1.08 V XPg runs near triode and the level sits 10 to 20 mV low, which the tails can spare.
-XPg vg vbp vdd vdd sg13_lv_pmos w=2u l=0.3u           ; 20 uA
-XMg vg vg rg vss sg13_lv_nmos w=1.2u l=0.2u           ; the pairs' density
-XRg rg vss vss rppd w=0.5u l=24u                      ; 12.5 kohm
+* gate level: a pair slice over 0.3 V, so the tails keep 0.26 to 0.31 V
+* XPg runs from its own low-density diode, because as a mirror of XPd it sat in triode under vg
+* at 1.08 V. Every device here is long, since vg sets all the tails at once and its error was
+* the largest term of the Q spread.
+XSg1 vgb ibias vss vss sg13_lv_nmos w=3u l=3.75u      ; DAC unit, 5 uA
+XSg2 vgb ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XPgd vgb vgb vdd vdd sg13_lv_pmos w=32u l=1.2u ng=4  ; low overdrive, and 38 um2 for matching
+XPg vg vgb vdd vdd sg13_lv_pmos w=32u l=1.2u ng=4    ; 10 uA
+XMg vg vg rg vss sg13_lv_nmos w=1.5u l=1.5u          ; pair slice, long for matching
+XRg rg vss vss rppd w=0.5u l=57u                      ; 30 kohm, the long slice sits about 0.05 V under a 0.2 um one
+
+* gate level start-up
+* The core bias line takes 0.2 to 0.5 us to charge its mirror gates, and a vg that follows it
+* leaves the tails in triode, where the x-y common-mode loop through the coupling caps
+* oscillates. XPs holds vg high until one unit (XNk) outruns the 1 to 3 uA of XPk.
+XPk k vss vdd vdd sg13_lv_pmos w=0.5u l=10u           ; weak pull-up, always on
+XNk k ibias vss vss sg13_lv_nmos w=3u l=3.75u         ; one unit, in triode once the bias is up
+XPk2 k2 k vdd vdd sg13_lv_pmos w=0.5u l=0.5u
+XNk2 k2 k vss vss sg13_lv_nmos w=0.5u l=0.5u
+XPs vg k2 vdd vdd sg13_lv_pmos w=1u l=0.5u            ; 0.5 um by 2 um let y overshoot during the ramp
 
 * PMOS current-source loads
 * x carries pair 2, the input pair's 160 uA and negx's 40 uA a side; y carries pair 1.

@@ -12,4 +12,5 @@ XWxn xn vss cparasitic c=8f
 XWyp yp vss cparasitic c=8f
 XWyn yn vss cparasitic c=8f
 XWib ibias vss cparasitic c=3f
+XWvg vg vss cparasitic c=3f
 .ends lanvara_core

@@ -44,17 +44,17 @@ XLn dn lg vdd vdd sg13_lv_pmos w=58u l=0.2u ng=8
 XRlp dp lg vss rppd w=0.5u l=38u                     ; 20 kohm sense, light against the drain
 XRln dn lg vss rppd w=0.5u l=38u
 
-* gate bias replica: vbn = Vgs of a pair slice plus 0.28 V of DAC headroom
+* gate bias replica: vbn = Vgs of a pair slice plus 0.24 V of DAC headroom
 XRp1 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XRp2 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XRp3 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XRp4 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XPd vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8   ; 0.6 uA/um for a low Vdsat under vbn
-* At 1.08 V and the slow corners XPr is still 16 to 30 mV into triode, so the replica runs
-* 18 to 19 uA and vbn sits a few mV low.
+* 0.24 V splits the room at 1.08 V: XPr keeps 37 mV over Vdsat at ss_hot (43 mV at ss_cold),
+* the DAC units 14 mV at the top code at ss_hot (0.28 V left XPr 3 mV in triode there).
 XPr vbn vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
 XMr vbn vbn rr vss sg13_lv_nmos w=1.45u l=0.13u     ; 13 uA/um, the pair's density at the top code
-XRr rr vss vss rppd w=0.5u l=27u                     ; 14 kohm, 0.28 V at 20 uA
+XRr rr vss vss rppd w=0.5u l=23u                     ; 12 kohm, 0.24 V at 20 uA
 
 * tail DAC, one leg a bit, 6 uA units switched in the drain
 XU0_0 l0 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u   ; 1.2 diode units, 6 uA at 13.5 um2, 378 uA at the top code

@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it (R1 to R11), and a
 second reading of the plan added C1 to C5. The revision with AC-coupled gyrator gates was
 reviewed in the same way (S1 to S5), the first cut's own review gave F1 to F6, and the fixed
-negative conductance on x (negx) was reviewed before it was sized (N1 to N6).
+negative conductance on x (negx) was reviewed before it was sized (N1 to N6). The gate level's
+start-up switch, added to fix F1, was reviewed after its first sizing by a reviewer who read
+only the specification, the plan and the netlists (G1 to G15). Runs named "scratch" below were
+made on copies of the decks and cells and are not part of CI.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. "signoff" means a bench of
 ``signoff/lanvara.toml``; the figures themselves are in the README's results table.
@@ -162,10 +165,14 @@ or run that covers it. "signoff" means a bench of
    * - F1
      - x and y common modes swing rail to rail at about 100 MHz during the supply ramp.
      - serious
-     - Not fixed. The revised core still oscillates in common mode for about 0.3 us while
-       its bias current comes up. The project's row startup_cm_ripple (the common modes'
-       ripple about their 20 ns running mean after the ramp, at most 20 mV) measures it and
-       stands on the pending list (doc/notes/gyrator-common-mode-oscillation.md).
+     - The gate level vg lagged the core's slow bias line, so the tails sat in triode and the
+       pairs passed the common mode of their AC-coupled gates at full gm, closing a positive
+       x-to-y-to-x common-mode loop. A start-up switch in the gyrator holds vg up until one
+       mirror unit carries about a third of its current (G1 to G6 below review it). The
+       project's row startup_cm_ripple (the common modes' ripple about their 20 ns running
+       mean after the ramp, at most 20 mV) measures it. The margin is smallest at ss_cold,
+       where the row reads the bend of the common modes as the loads come up, not a ringing
+       (doc/notes/gyrator-common-mode-oscillation.md).
      - signoff startup (startup_cm_ripple at every corner); ``make block BLOCK=core_cm``.
    * - F2
      - The typical Q = 20 code gives Q near 67 at ff_cold, close to oscillation.
@@ -224,11 +231,104 @@ or run that covers it. "signoff" means a bench of
    * - N5
      - negx's tail has little headroom on the negr's replica level.
      - lesser
-     - negx runs at the gyrator pairs' density and takes the gyrator's gate level, so its tail
-       sits at the gyrator tails' 0.23 to 0.27 V.
+     - negx runs near the gyrator pairs' density and takes the gyrator's gate level, so its
+       tail sits near the gyrator tails' 0.26 to 0.31 V.
      - signoff startup (startup_headroom).
    * - N6
      - A raised Q0 buys no q20_spread margin by itself, because the loss term is unchanged.
      - lesser
      - The spread is held by matching the references (F6), not by Q0.
      - signoff mc_q20; ``make spread``.
+   * - G1
+     - The start-up switch lets go at 20 to 60 percent of the final bias, and the tails stay
+       below Vdsat until about 70 percent, so the common-mode loop could ring after release.
+     - serious
+     - No change. The start-up runs show no ringing after the switch opens (ripple 3.9 to 19.4
+       mV at the four corners, 3.0 to 6.4 mV at the four crossings, read from the waveforms
+       too). The trip point still moves with the pull-up's 1 to 3 uA.
+     - signoff startup (startup_cm_ripple at every corner); scratch start-up runs at the
+       crossings.
+   * - G2
+     - On a slow supply ramp the detector never acts, and at 0.75 to 1.0 V the tails run out
+       of room with no bias lag.
+     - serious
+     - No change needed. Scratch start-up runs with a 20 us ramp at tt, ss_hot and ff_cold
+       show no common-mode ripple above 1 mV anywhere on the ramp.
+     - Scratch slow-ramp runs, not in CI.
+   * - G3
+     - A supply dip can bring the bias back through G1's window without the switch.
+     - lesser
+     - No change needed. Scratch runs with a 1 us dip to 0.85 V (20 ns edges) at tt, ss_hot
+       and ff_cold settle without ringing; the largest ripple, 21 mV, is at the supply edges.
+     - Scratch dip runs, not in CI.
+   * - G4
+     - The turn-off margin is about 2 to 1 (pull-up 1 to 3 uA against a 5 uA unit).
+     - lesser
+     - Accepted. The operating points show the pull-up at 1.3 uA (ss_cold), 1.7 uA (tt) and
+       2.6 uA (ff_cold), under 1 uA at ss_hot, with k at 20 to 50 mV.
+     - signoff startup (operating.txt of each corner).
+   * - G5
+     - XPs leaks into vg at ff and 85 C.
+     - lesser
+     - Accepted without a run. vg's source impedance is about 30 kohm, so 30 nA moves it 1 mV.
+     - Not run.
+   * - G6
+     - Without hysteresis the trip could chatter while the bias line creeps.
+     - lesser
+     - No hysteresis added. Every start-up and dip waveform read shows a single k2 edge.
+     - signoff startup; scratch dip runs.
+   * - G7
+     - A common-mode oscillation, once started, might persist after the bias settles.
+     - lesser
+     - Common-mode kicks at the final bias decay within 50 ns (scratch runs of the earlier
+       attempts), and a 200 uA boost of the core's bias line for the first 150 ns, which left
+       the previous core latched near vdd, now recovers by about 0.6 us (scratch run at tt).
+     - Scratch kick and boost runs, not in CI.
+   * - G8
+     - Mismatch of the gate level replica moves every tail at once, about 18 mV sigma by hand,
+       against 26 mV of room for negx's tail units at ss with fast passives.
+     - lesser
+     - The first sizing raised q20_spread to 0.105. XPg, its diode and the slice were made
+       long (38, 38 and 2.25 um2), which gives 0.060. Mismatch at the slow corners, where the
+       room is smallest, is not run and stands on the pending list.
+     - signoff mc_q20 (q20_spread); pending (vg_replica_mismatch).
+   * - G9
+     - XPg's own room at ss_cold and vg's supply sensitivity.
+     - lesser
+     - XPg keeps 64 mV at ss_cold and 14 mV at ss_hot (doc/notes/startup-headroom.md).
+     - signoff startup (startup_headroom at every corner).
+   * - G10
+     - vg has no decoupling and no wire load.
+     - lesser
+     - A 3 fF wire load was added. A 1 pF decoupling cap was tried and dropped, because the
+       switch then charges vg too slowly during the ramp and the ripple rose to 163 mV
+       (ss_cold) and 185 mV (ss_hot) in scratch start-up runs.
+     - signoff startup; ``make block BLOCK=core_cm`` at every corner (largest phase 81.2 degrees).
+   * - G11
+     - Noise and RF coupling from the new nodes.
+     - lesser
+     - None needed. k and k2 are static once the bias is up, and vg is common mode.
+     - signoff noise at every corner.
+   * - G12
+     - The detector's pull-down sits in triode by design.
+     - lesser
+     - Accepted, and left out of the headroom row (lanvara/post.py, tests/test_post.py).
+     - tests/test_post.py.
+   * - G13
+     - Several replica and unit devices keep 14 to 46 mV over Vdsat at 1.08 V, under the plan's
+       100 mV a device and 150 mV a tail.
+     - lesser
+     - Recorded as a deviation. The binding check is startup_headroom above zero at every
+       corner. Mismatch at the slow corners is not run.
+     - signoff startup (startup_headroom).
+   * - G14
+     - Area and current of the new devices.
+     - lesser
+     - Accepted. About 100 um2, and 1 to 3 uA in the detector. The gate level's legs keep
+       their 60 uA.
+     - signoff power.
+   * - G15
+     - Stale comments in negx and the gyrator's start-up block.
+     - lesser
+     - Reworded.
+     - Reading only.

@@ -100,8 +100,9 @@ def stab_long(folder):
 def headroom_mv(path):
     """Smallest Vds - Vdsat over the IP's conducting MOS devices in a 'show all' listing.
 
-    Skipped: the DAC's drain switches and the lower devices of the core diode's stacked strings
-    (triode by design), and the bench's mixer switches.
+    Skipped: the DAC's drain switches, the lower devices of the core diode's stacked strings and
+    the pull-down of the gyrator's start-up detector (triode by design), and the bench's mixer
+    switches.
     """
     devices = []
     block = []
@@ -119,6 +120,7 @@ def headroom_mv(path):
     margins = [abs(d["vds"]) - abs(d["vdss"]) for d in devices
                if {"ids", "vds", "vdss"} <= d.keys() and abs(d["ids"]) > 1e-6
                and ".xn.xk" not in d["name"] and not re.search(r"\.xn\.xd\d[bc]\.", d["name"])
+               and ".xg.xnk." not in d["name"]
                and "xf.xm" not in d["name"]]
     if not margins:
         raise MeasurementError(f"{path}: no MOS operating points")

@@ -63,15 +63,22 @@ def test_headroom_keeps_repeated_names_apart(tmp_path):
     assert post.headroom_mv(path) == pytest.approx(30, abs=1e-6)
 
 
-def test_headroom_skips_the_stacked_diode(tmp_path):
+# each pair: a device in triode by design, then one beside it that still counts
+TRIODE_BY_DESIGN = {
+    "stacked diode": ("n.xf.xdut.xc.xn.xd0c.", "n.xf.xdut.xc.xn.xd0a."),
+    "start-up detector": ("n.xf.xdut.xc.xg.xnk.", "n.xf.xdut.xc.xg.xpk."),
+}
+
+
+@pytest.mark.parametrize("names", TRIODE_BY_DESIGN.values(), ids=TRIODE_BY_DESIGN.keys())
+def test_headroom_skips_devices_in_triode_by_design(tmp_path, names):
     path = tmp_path / "operating.txt"
-    path.write_text(SHOW_ALL + """
-     device n.xf.xdut.xc.xn.xd0c. n.xf.xdut.xc.xn.xd0a.
+    path.write_text(SHOW_ALL + f"""
+     device {names[0]} {names[1]}
         ids              1.7e-06              1.7e-06
         vds                0.035                 0.40
        vdss                 0.20                 0.20
 """)
-    # the stack's bottom device is in triode by design; its top device still counts
     assert post.headroom_mv(path) == pytest.approx(30, abs=1e-6)
 
 

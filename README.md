@@ -21,8 +21,10 @@ f0 pull with the Q code away. Every code pin is static; there is no logic.
 ```
 
 The gyrator's pairs take their gates through cap_cmim from the node that drives them and are
-biased from a gate level vg, a replica of a pair slice over 0.25 V, so the drains no longer sit
-at a gate voltage and every device keeps its saturation margin at 1.08 V. What is missing or
+biased from a gate level vg, a replica of a pair slice over 0.3 V, so the drains no longer sit
+at a gate voltage and every device keeps its saturation margin at 1.08 V. While the core's
+bias line comes up after power-on, a start-up switch holds vg high, because a vg that lags the
+bias leaves the tails in triode and lets x and y oscillate in common mode. What is missing or
 missed is listed in `signoff/pending`, which CI prints.
 
 ## Blocks
@@ -34,9 +36,9 @@ the whole-filter fixture that every bench uses.
 | subcircuit | ports | what it is |
 |---|---|---|
 | `gm_in` | vdd vss inp inn xp xn ibias vcm | NMOS pair (24 um, 0.3 um) with a tail of about 330 uA, inputs AC-coupled by 2.4 pF, drains on x |
-| `gyrator` | vdd vss xp xn yp yn ibias vg | two NMOS pairs (24 um, 0.2 um, about 400 uA a device, gm Rs/2 near 0.07), gates coupled by 300 fF and biased through 40 kohm from vg, PMOS current-source loads (0.3 um), one common-mode sense for x and one for y, each driving the tails of the pair whose drains it holds; the gate level replica |
+| `gyrator` | vdd vss xp xn yp yn ibias vg | two NMOS pairs (24 um, 0.2 um, about 400 uA a device, gm Rs/2 near 0.07), gates coupled by 300 fF and biased through 40 kohm from vg, PMOS current-source loads (0.3 um), one common-mode sense for x and one for y, each driving the tails of the pair whose drains it holds; the gate level replica and its start-up switch |
 | `negr` | vdd vss yp yn q0..q5 ibias | 14.5 um by 0.13 um cross-coupled pair, drains to y through 0.49 pF, gates from the opposite y through 150 fF; 6-bit tail DAC, 6 uA LSB; the core's local diode (six strings of three units) |
-| `negx` | vss xp xn vg ibias | fixed cross-coupled pair on x (2.1 um by 0.2 um, 80 uA), gates from the opposite x through 55 fF, drains on x |
+| `negx` | vss xp xn vg ibias | fixed cross-coupled pair on x (2.6 um by 0.2 um, 80 uA), gates from the opposite x through 55 fF, drains on x |
 | `varbank` | vss yp yn b0 b1 vtune | inversion-mode sg13_lv_nmos varactors on y: b0 one unit, b1 two, vtune 1.5 |
 | `lanvara_core` | vdd vss xp xn q0..q5 b0 b1 vtune ibias | gyrator, negr, negx and varbank, the cell to be drawn |
 | `bias_tree` | vdd vss iref ibias_gm ibias_core ibias_buf vcm vbuf | mirrors from the 10 uA reference sized for matching, and two replica bias voltages |
@@ -55,7 +57,7 @@ Five choices differ from the plan, each with its reason in doc/notes/ or doc/des
   AC-coupled bank lost too much of the top of the range (doc/notes/varbank-ac-coupling.md).
 - The pairs' degeneration is light (gm Rs/2 near 0.07): the top of the range at ss_hot needs
   the Gm, and Q0 is set by the pairs' own gm/gds, which degeneration does not change.
-- Q0 is 3.2 to 3.8, not 5 to 7 (doc/notes/gyrator-q0-drain-conductance.md).
+- Q0 is 3.1 to 3.8, not 5 to 7 (doc/notes/gyrator-q0-drain-conductance.md).
 - negx is new. It was reviewed before it was sized (N1 to N6 in doc/design_review.rst).
 - Every simulation runs with chgtol=1e-12 and rshunt=1e12 (doc/notes/startup-run-time.md,
   doc/notes/negr-diode-string-convergence.md).
@@ -64,51 +66,51 @@ Five choices differ from the plan, each with its reason in doc/notes/ or doc/des
 
 All figures come from transistors: the schematic netlists with estimated wire loads, no
 layout. They were made by one whole `signoff run signoff/lanvara.toml` on the design of the
-commit that adds this table, except the start-up rows, whose deck tolerance was changed after
-that run; they come from `signoff sim signoff/lanvara.toml startup` at each corner on the same
-design. At ss_hot 2.44 GHz cannot be tuned in, so the Q rows there (q_low, q_high,
+commit that adds this table (SIGNOFF OPEN, 21 of 28 spec items, every failure on the pending
+list). At ss_hot 2.44 GHz cannot be tuned in, so the Q rows there (q_low, q_high,
 q_high_decay, f0_pull) and nf are taken at the nearest setting, band 3 with vtune at vdd,
-near 2.17 GHz; qtune's bench.log says so.
+near 2.16 GHz; qtune's bench.log says so.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|
-| f0_low | at most 2.402 GHz | 2.012 | 1.953 | 1.685 | 2.305 | met |
-| f0_high | at least 2.480 GHz | 2.642 | 2.547 | 2.180 | 3.076 | missed at ss_hot |
-| q_low | at most 8 | 3.63 | 3.72 | 3.17 | 3.53 | met |
-| q_high | at least 40 | 42.4 | 40.0 | 47.7 | 44.0 | met (ss_hot off 2.44 GHz) |
-| q_high_decay | at least 1 dB | 31.7 | 33.5 | 24.9 | 30.5 | met |
-| f0_pull | at most 2 % | 0.96 | 1.20 | 1.57 | 0.73 | met |
-| q20_spread | at most 0.12 | 0.074 (30 samples) | | | | met |
-| q40_decay | at least 1 dB | 1.67 (worst of 30 samples) | | | | met |
-| nf | at most 20 dB | 19.4 | 18.3 | 21.0 | 17.8 | missed at ss_hot |
-| power | at most 3.6 mW | 3.571 | | | | met |
-| func_typical | at least 10 dB | 12.1 | | | | met |
-| func_corners | at least 10 dB | 12.1 | 11.8 | -12.3 | 11.8 | missed at ss_hot |
-| stability | at most 10 mV | 2.44 | 2.02 | 1.88 | 2.20 | met |
+| f0_low | at most 2.402 GHz | 1.995 | 1.941 | 1.669 | 2.290 | met |
+| f0_high | at least 2.480 GHz | 2.619 | 2.530 | 2.158 | 3.055 | missed at ss_hot |
+| q_low | at most 8 | 3.57 | 3.79 | 3.07 | 3.61 | met |
+| q_high | at least 40 | 40.8 | 47.2 | 47.1 | 43.5 | met (ss_hot off 2.44 GHz) |
+| q_high_decay | at least 1 dB | 32.9 | 28.6 | 25.2 | 30.9 | met |
+| f0_pull | at most 2 % | 0.87 | 1.11 | 1.58 | 0.66 | met |
+| q20_spread | at most 0.12 | 0.060 (30 samples) | | | | met |
+| q40_decay | at least 1 dB | 1.31 (worst of 30 samples) | | | | met |
+| nf | at most 20 dB | 19.5 | 18.3 | 21.1 | 17.9 | missed at ss_hot |
+| power | at most 3.6 mW | 3.551 | | | | met |
+| func_typical | at least 10 dB | 11.8 | | | | met |
+| func_corners | at least 10 dB | 11.8 | 12.3 | -11.5 | 12.3 | missed at ss_hot |
+| stability | at most 10 mV | 2.23 | 1.77 | 1.96 | 1.98 | met |
 | startup | at most 2 us | 1.12 | 1.30 | 1.36 | 0.90 | met |
-| q100 (stretch) | at least 100 | 235 | | | | met at tt |
+| q100 (stretch) | at least 100 | 206 | | | | met at tt |
 | p1db, model_f0, iip3 | | | | | | not built (model) |
 
-The project's own rows: reach_2402 and reach_2480 land within 1.3 to 4.5 MHz at tt, ss_cold
-and ff_cold and miss at ss_hot by 222 and 300 MHz; the held codes at tt sit 1.5 and 1.2 MHz
-from 2.44 GHz, the Q = 20 code 0.17 code steps from Q = 20, and the Q = 40 code gives 42.4
-with 35.0 one code below; stability_decaying gives at most 4.3 mV (ss_cold); the start-up run ends with the x and y common
-modes at 0.62 to 0.74 V, and the smallest Vds over Vdsat is 53 mV at tt and 87 mV at ff_cold
-but -23 and -36 mV at ss_cold and ss_hot, where two replica feeds sit near triode; the
-start-up common-mode ripple (startup_cm_ripple) is 1.2 to 1.6 V at every corner against its
-20 mV, from the oscillation described below. Power at the held Q = 20 code is 3.32 mW (p_q20_mw),
-so the specification's claim of Q = 20 under 2 mW is not met by this design.
+The project's own rows: reach_2402 and reach_2480 land within 0.7 to 4.1 MHz at tt, ss_cold
+and ff_cold and miss at ss_hot by 244 and 322 MHz. The held codes at tt sit 2.7 and 2.8 MHz
+from 2.44 GHz, the Q = 20 code 0.05 code steps from Q = 20, and the Q = 40 code gives 40.8
+with 33.8 one code below. stability_decaying gives at most 4.6 mV (ss_cold). The start-up run
+ends with the x and y common modes at 0.62 to 0.74 V, its common-mode ripple is 3.9 mV (tt),
+19.4 mV (ss_cold), 5.9 mV (ss_hot) and 4.4 mV (ff_cold) against 20 mV, and the smallest Vds
+over Vdsat is 93 mV (tt), 43 mV (ss_cold), 14 mV (ss_hot) and 93 mV (ff_cold). Power at the
+held Q = 20 code is 3.30 mW (p_q20_mw), so the specification's claim of Q = 20 under 2 mW is
+not met by this design.
 
 The filter works as intended at tt, ss_cold and ff_cold and at the cold crossings
-(doc/crossings.md). At ss_hot and at the hot crossings the top of the range stays near
-2.2 GHz, because the pairs' gm/Id at a fixed current falls with temperature; the four
-attempts behind this are in doc/notes/gyrator-corner-spread.md. During the supply ramp x and y
-oscillate in common mode for about 0.3 us before the bias settles; the filter then works, but
-the oscillation is not fixed (doc/notes/gyrator-common-mode-oscillation.md).
+(doc/crossings.md), where ss_cold_high lands 5.5 MHz from 2.402 GHz against 5 MHz. At ss_hot and at the hot crossings the top of the range stays near
+2.2 GHz, because the pairs' gm/Id at a fixed current falls with temperature. The four
+attempts behind this are in doc/notes/gyrator-corner-spread.md, and the three behind nf at
+ss_hot in doc/notes/nf-ss-hot.md. The common-mode oscillation during the supply ramp is fixed
+by the gate level's start-up switch (doc/notes/gyrator-common-mode-oscillation.md). At
+ss_cold the ripple row has little margin, because it reads the bend of the common modes when
+the loads come up, which is a settling and not a ringing.
 
 The Q spread at the held Q = 20 code with the kit's mismatch on in one group of devices at a
-time (`make spread`, 30 samples at tt on the same design) is in doc/spread.md: the load
-reference diode (0.044) and the gate level replica (0.049) dominate the total of 0.073.
+time (`make spread`, 30 samples at tt) is in doc/spread.md.
 
 ## Tools
 

@@ -44,7 +44,39 @@ leg of 10 uA, which brings the input pair up with the core; 0.3 V instead of 0.2
 tails from the gate level replica; tails of 67 um by 0.5 um; sense resistors of 20 kohm; and the
 buffer's sinks switched off. A 200 uA boost of the core's diode for the first 150 ns shortened
 it to 148 mV but left x and y latched near vdd, which shows a second, latched common-mode state.
-Not fixed. The project's row
-startup_cm_ripple measures it (about 1.4 V at tt) and stands on the pending list.
+The project's row startup_cm_ripple measures it (about 1.4 V at tt).
 
 Runs: scratch copies of the start-up deck and of a kick deck at tt on the committed cells.
+
+### Cause and fix (seventh attempt)
+A scratch start-up run at tt that also saved the gate level vg, the tail gate lines and the
+pair sources showed the cause: vg is a replica of a pair slice fed from the core's bias line,
+and that line charges several pF of mirror gates from 10 uA, so it comes up over 0.2 to 0.5 us.
+vg followed it (0.45 V at 0.2 us, 0.77 V at 0.5 us, 0.85 V final, and its own 10 uA must
+also charge the coupling caps), the pair sources sat at 0 to 0.3 V and the tails in triode.
+A pair whose tail is in triode passes the common mode of its gates at nearly its full gm, and
+with AC-coupled gates the common mode of x reaches pair 1's gates and so y, and y's reaches
+pair 2 and so x: two inverting stages, a positive common-mode loop above the coupling corner.
+The oscillation stopped exactly when the pair sources reached about 0.2 V. Replacing vg in a
+scratch copy by an ideal source at 0.708 vdd removed it (ripple 5 mV at tt).
+
+Fix, in cells/gyrator.spice: a start-up switch XPs pulls vg towards vdd while the bias line
+is low; a one-unit detector (XNk against a 1 to 3 uA pull-up XPk) and an inverter turn it off
+once one unit carries more than about a third of its final current. After the switch opens, vg
+settles on its replica within about 0.3 us with the tails already saturated. A weaker switch
+(0.5 um by 2 um) let y overshoot during the ramp (ripple 17 to 28 mV), and a stronger one
+(2 um by 0.5 um) changed nothing at ss_cold (20.2 mV). With the committed sizes the sign-off
+start-up run gives a ripple of 3.9 mV at tt, 5.9 at ss_hot, 19.4 at ss_cold and 4.4 at
+ff_cold, and scratch copies of the deck give 3.0 to 6.4 mV at the four crossings. What is left at ss_cold
+is not an oscillation: the pairs hold x and y near 0.28 V until the loads come up at about
+0.21 us, and that bend in the common modes over about 20 ns is what the row reads. The start-up
+plots at every corner show no ringing after the switch opens.
+
+The detector's pull-down sits in triode once the bias is up, by design, so the headroom row
+leaves it out (lanvara/post.py, with a test).
+
+The 200 uA boost of the core's bias line for the first 150 ns, which left the previous core
+latched near vdd, was rerun on the fixed core at tt: x and y sit near vdd while the boost lasts
+and return to their final values by about 0.6 us. Scratch runs with a 20 us supply ramp (tt,
+ss_hot, ff_cold) show no common-mode ripple above 1 mV, and a 1 us dip of the supply to 0.85 V
+settles without ringing at the same corners. None of these is in CI.
