@@ -2,7 +2,6 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 CORNER ?= tt
 BLOCK ?= gm_in
-OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
 .PHONY: all test block typical held-codes crossings spread signoff clean
 
@@ -10,8 +9,7 @@ all: test
 
 build/.spiceinit:
 	mkdir -p build
-	printf 'set num_threads=1\nset ng_nomodcheck\n' > $@
-	for f in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(OSDI)/$$f.osdi" >> $@; done
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON) -c "from lanvara.spice import write_spiceinit; write_spiceinit('build')"
 
 # one block bench at one corner, in its own run folder
 block: build/.spiceinit

@@ -2,10 +2,10 @@ startup: supply ramp at the typical Q = 20 code, 3 us, bias nodes and common mod
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice
-* reltol 5e-5: at 1e-4 the varactor control nodes stop the run with 'timestep too small' at tt
-* or ff_cold where the supply-ramp common-mode oscillation ends. The configuration's chgtol
-* 1e-12 keeps the varactors' NQS charges from holding the step near 20 ps, and the 1 ns step
-* limit still resolves a common-mode oscillation of a few hundred MHz.
+* reltol 5e-5: at 1e-4 the varactor control nodes stopped the run with 'timestep too small' at
+* tt and ff_cold, on a core that still oscillated in common mode during the ramp. The
+* configuration's chgtol 1e-12 keeps the varactors' NQS charges from holding the step near
+* 20 ps, and the 1 ns step limit still resolves a common-mode oscillation of a few hundred MHz.
 .options method=gear reltol=5e-5
 
 * the 100 ns ramp is fixed in lanvara/post.py; the dc value serves the operating point after it

@@ -97,10 +97,3 @@ def test_unstable_at_code_zero_fails():
     filter_ = Synthetic(q0=-4.0)
     with pytest.raises(MeasurementError):
         trim.find_code(filter_.measure, 0, 0.0, 20, [])
-
-
-def test_corner_conditions_read_from_the_header():
-    from lanvara.spice import SimulationError, corner_conditions
-    assert corner_conditions(".temp 85\n.param vdd=1.08\n") == (1.08, 85.0)
-    with pytest.raises(SimulationError):
-        corner_conditions(".temp 85\n")

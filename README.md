@@ -65,9 +65,9 @@ Five choices differ from the plan, each with its reason in doc/notes/ or doc/des
 ## Results
 
 All figures come from transistors: the schematic netlists with estimated wire loads, no
-layout. They were made by one whole `signoff run signoff/lanvara.toml` on the design of the
-commit that adds this table (SIGNOFF OPEN, 21 of 28 spec items, every failure on the pending
-list). At ss_hot 2.44 GHz cannot be tuned in, so the Q rows there (q_low, q_high,
+layout. They were made by one whole `signoff run signoff/lanvara.toml` on the design of
+commit 5b036a8 (SIGNOFF OPEN, 21 of 28 spec items, every failure on the pending list), and
+the CI run of that commit gave the same figures. At ss_hot 2.44 GHz cannot be tuned in, so the Q rows there (q_low, q_high,
 q_high_decay, f0_pull) and nf are taken at the nearest setting, band 3 with vtune at vdd,
 near 2.16 GHz; qtune's bench.log says so.
 

@@ -2,7 +2,7 @@
 
 Each block's shortest bench and the whole filter's tune were run once at the four crossings
 that the specification's ranges allow, by `make crossings` on the design of the commit that
-adds this file (schematic with estimated wire loads). The
+adds this file (transistors, schematic with estimated wire loads). The
 corner headers are in `benches/corners/`.
 
 | crossing | MOS | supply, temperature | passives |

@@ -1,6 +1,6 @@
 # Q spread by device group
 
-Q at the held Q = 20 code (band 3, vtune 0.2623 V, code 31) at tt over 30 samples (seed 11),
+Q at the held Q = 20 code (band 3, vtune 0.2623 V, code 31) at tt over 30 samples (seed 11), on transistors,
 with the kit's MOS mismatch on in one group of devices at a time and off (mm_ok=0) everywhere
 else, passives at their typical values. Made by `make spread` (lanvara/spread.py) on the design
 of the commit that adds this file; the table below is its output, copied in.

@@ -30,5 +30,5 @@ current would buy it directly, but the power row has 0.8 percent left at the top
 nf stays on signoff/pending with its best committed figure.
 
 ## Runs
-`build/gyr/bench2.sh noise ss_hot` on scratch copies of cells/ (not kept), and the scratch
-noise deck with `set filetype=ascii; write` in the noise plot for the per-device shares.
+All on transistors (schematic with estimated wire loads). One `python3 -m lanvara.bench noise`
+run at ss_hot for each attempt, on scratch copies of cells/ (not kept), and the scratch noise deck with `set filetype=ascii; write` in the noise plot for the per-device shares.

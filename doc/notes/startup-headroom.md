@@ -37,6 +37,6 @@ After the fix the operating-point deck gives at least 14 mV at ss_hot (XPg), 43 
 85 C (buffer sinks). The held codes were regenerated after each change.
 
 ## Runs
-Scratch operating-point decks (`op` and `show all` on fixture_filter at the held Q = 20 code)
+All on transistors (schematic with estimated wire loads). Scratch operating-point decks (`op` and `show all` on fixture_filter at the held Q = 20 code)
 at tt, ss_hot, ss_cold, ff_cold and the crossings ss_fast_passives and ff_hot_low, on scratch
 copies of the cells (not kept); the row itself from `signoff run signoff/lanvara.toml`.
