@@ -3,9 +3,26 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK ?= gm_in
 
-.PHONY: all test block typical held-codes crossings spread signoff clean
+.PHONY: all test layout layout-png pex block typical held-codes crossings spread signoff clean
 
 all: test
+
+# The kit's PCells need the klayout module, which $(PYTHON_EXE) has.
+PYTHON_EXE ?= python3
+
+# the core drawn by script; the GDS is built, never committed
+layout: build/gds/lanvara_core.gds
+
+build/gds/lanvara_core.gds: layout/lanvara_core.py
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/lanvara_core.py $@
+
+# Magic's netlist of the core, then the same with its parallel fingers merged
+pex: layout
+	signoff extract signoff/core.toml
+	$(PYTHON) -m lanvara.pex build/extracted/lanvara_core.spice build/extracted/lanvara_core_merged.spice
+
+layout-png:
+	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/lanvara_core.py build/gds/lanvara_core.gds --png doc/lanvara_core_layout.png
 
 build/.spiceinit:
 	mkdir -p build
@@ -50,7 +67,8 @@ crossings: build/.spiceinit
 spread:
 	mkdir -p build && $(PYTHON) -m lanvara.spread > build/spread.md
 
-signoff:
+signoff: pex
+	signoff run signoff/core.toml
 	signoff run signoff/lanvara.toml
 
 test:

@@ -1,4 +1,4 @@
-held: the held codes at typical without mismatch, f0 and Q at and beside each (transistors)
+held: the held codes at typical without mismatch, f0 and Q at and beside each (extracted core)
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice

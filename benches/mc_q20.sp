@@ -1,4 +1,4 @@
-mc_q20: Q at the typical Q = 20 code, codes held (transistors)
+mc_q20: Q at the typical Q = 20 code, codes held (extracted core)
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice

@@ -1,4 +1,4 @@
-mc_q40: ringing after a 12-period burst at the typical Q = 40 code, codes held (transistors)
+mc_q40: ringing after a 12-period burst at the typical Q = 40 code, codes held (extracted core)
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice

@@ -1,4 +1,4 @@
-power: supply power at the highest Q code and at the typical Q = 20 code (transistors)
+power: supply power at the highest Q code and at the typical Q = 20 code (extracted core)
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice

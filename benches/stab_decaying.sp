@@ -1,4 +1,4 @@
-stab_decaying: the same step at the highest typical code whose ringing decays, 1 us (transistors)
+stab_decaying: the same step at the highest typical code whose ringing decays, 1 us (extracted core)
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice
@@ -12,10 +12,11 @@ Vin emfp 0 pwl(0 0 1n 0 1.05n 10m)
 Ein emfn 0 emfp 0 -1
 XF vdd emfp emfn outp outn fixture_filter code={best_code} band={q20_band} vtune={q20_vtune}
 
+* negr's drains by their flat names in the extracted core
 .control
 tran 10p 1u 0 20p
-linearize v(xf.xdut.xc.xn.dp) v(xf.xdut.xc.xn.dn)
-let drain = v(xf.xdut.xc.xn.dp) - v(xf.xdut.xc.xn.dn)
+linearize v(xf.xdut.xc.xn_dp) v(xf.xdut.xc.xn_dn)
+let drain = v(xf.xdut.xc.xn_dp) - v(xf.xdut.xc.xn_dn)
 wrdata stab.txt drain
 .endc
 .end

@@ -1,4 +1,4 @@
-startup: supply ramp at the typical Q = 20 code, 3 us, bias nodes and common modes (transistors)
+startup: supply ramp at the typical Q = 20 code, 3 us, bias nodes and common modes (extracted core)
 .include cells/lanvara.spice
 .include benches/fixture.spice
 .include benches/held_codes.spice

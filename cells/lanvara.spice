@@ -14,4 +14,7 @@ XWic ibias_core vss cparasitic c=5f
 XWib ibias_buf vss cparasitic c=5f
 XWvc vcm vss cparasitic c=5f
 XWvb vbuf vss cparasitic c=5f
+XWb0 b0 vss cparasitic c=10f
+XWb1 b1 vss cparasitic c=10f
+XWvt vtune vss cparasitic c=10f
 .ends lanvara

@@ -6,11 +6,4 @@ XN vdd vss yp yn q0 q1 q2 q3 q4 q5 ibias negr
 XV vss yp yn b0 b1 vtune varbank
 XX vss xp xn vg ibias negx
 
-* estimated wire loads until the core is drawn
-XWxp xp vss cparasitic c=8f
-XWxn xn vss cparasitic c=8f
-XWyp yp vss cparasitic c=8f
-XWyn yn vss cparasitic c=8f
-XWib ibias vss cparasitic c=3f
-XWvg vg vss cparasitic c=3f
 .ends lanvara_core

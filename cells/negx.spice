@@ -29,8 +29,4 @@ XU14 tail ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XU15 tail ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XU16 tail ibias vss vss sg13_lv_nmos w=3u l=3.75u
 
-* wire load
-XWtail tail vss cparasitic c=1f
-XWgp gp vss cparasitic c=1f
-XWgn gn vss cparasitic c=1f
 .ends negx

@@ -50,13 +50,4 @@ XRb0 b0 cb0 vss rppd w=0.5u l=77u $ about 40 kohm, little loss from mismatch
 XRb1 b1 cb1 vss rppd w=0.5u l=77u $ as XRb0
 XRtune vtune ctune vss rppd w=0.5u l=77u $ as XRb0
 
-* wire load
-XWyp yp vss cparasitic c=5f $ about 50 um across the array
-XWyn yn vss cparasitic c=5f $ as XWyp
-XWcb0 cb0 vss cparasitic c=3f $ about 30 um inside the array
-XWcb1 cb1 vss cparasitic c=3f $ as XWcb0
-XWctune ctune vss cparasitic c=3f $ as XWcb0
-XWb0 b0 vss cparasitic c=10f $ about 100 um from the band logic
-XWb1 b1 vss cparasitic c=10f $ as XWb0
-XWvtune vtune vss cparasitic c=10f $ as XWb0
 .ends varbank

@@ -6,7 +6,9 @@ second reading of the plan added C1 to C5. The revision with AC-coupled gyrator 
 reviewed in the same way (S1 to S5), the first cut's own review gave F1 to F6, and the fixed
 negative conductance on x (negx) was reviewed before it was sized (N1 to N6). The gate level's
 start-up switch, added to fix F1, was reviewed after its first sizing by a reviewer who read
-only the specification, the plan and the netlists (G1 to G15). Runs named "scratch" below were
+only the specification, the plan and the netlists (G1 to G15). L1 to L5 come from the first
+extraction of the drawn core and were found by reading its netlist and the extracted runs,
+not by a reviewer. Runs named "scratch" below were
 made on copies of the decks and cells and are not part of CI.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. "signoff" means a bench of
@@ -332,3 +334,38 @@ or run that covers it. "signoff" means a bench of
      - lesser
      - Reworded.
      - Reading only.
+   * - L1
+     - The drawn core carries 51 to 93 fF of wiring on each of x and y and 24 to 29 fF on each
+       gyrator gate node, against 8 to 13 fF planned on x and y and none on the gates. At the
+       held codes f0 falls 795 MHz at tt and Q falls from 20 to about 10.
+     - serious
+     - Not fixed. The lanes were cut to their joints (kept) and a wider lane and track pitch
+       was tried and reverted (doc/notes/extraction-parasitics.md). A compact gyrator with the
+       caps beside their pairs, or a plan that carries the wiring, needs a fresh review.
+     - signoff tune, qtune, held, func and noise on the extracted core; the extracted rows
+       stand on signoff/pending.
+   * - L2
+     - The rfnmos varactors are extracted and simulated finger by finger, so the rfmode=1
+       terms apply to every finger and the bank's capacitance rises over the schematic's.
+     - moderate
+     - Accepted as the simulation of what is drawn. It is part of the 255 MHz that remains
+       with every wiring capacitance removed (scratch run of the held deck).
+     - doc/notes/extraction-parasitics.md.
+   * - L3
+     - The core is 17,596 um2 against the 15,000 um2 aimed at.
+     - lesser
+     - Not fixed. Channels A and B and the side lanes take about 3,000 um2.
+     - signoff/core.toml core_area, on signoff/pending.
+   * - L4
+     - The headroom row read the extracted devices by their schematic names, so the DAC
+       switches, the diode strings and the start-up detector, which sit in triode by design,
+       were counted and the row read -320 mV.
+     - serious
+     - lanvara/post.py finds these devices by their nets in the extracted core.
+     - tests/test_post.py; signoff startup.
+   * - L5
+     - A layout slip that drops the via stack under a feed-forward cap's top-plate landing
+       leaves x and y without those caps.
+     - moderate
+     - Planted as tests/faults/layout_ff_cap_via.patch.
+     - signoff/core.toml [[fault]], caught by LVS.

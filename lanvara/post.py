@@ -97,13 +97,40 @@ def stab_long(folder):
     low_frequency_swing(folder, lambda t: 200e-9)
 
 
+def extracted_triode(path):
+    """Instance names (x12) of the extracted core's devices that sit in triode by design."""
+    skip = set()
+    if not path.exists():
+        return skip
+    inside = False
+    for line in path.read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "lanvara_core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[0].startswith("x") and words[5].startswith("sg13_lv_"):
+            drain, gate, source = words[1:4]
+            ends = {drain, source}
+            dac_switch = "xn_tail" in ends and any(re.fullmatch(r"xn_l\d", n) for n in ends)
+            # the extractor may name the strings' inner nodes itself (net_...)
+            stacked = gate == "ibias" and "ibias" not in ends and any(
+                n.startswith(("xn_ds", "net_")) for n in ends)
+            detector = words[5] == "sg13_lv_nmos" and "xg_k" in ends and gate == "ibias"
+            if dac_switch or stacked or detector:
+                skip.add(words[0])
+    return skip
+
+
 def headroom_mv(path):
     """Smallest Vds - Vdsat over the IP's conducting MOS devices in a 'show all' listing.
 
     Skipped: the DAC's drain switches, the lower devices of the core diode's stacked strings and
     the pull-down of the gyrator's start-up detector (triode by design), and the bench's mixer
-    switches.
+    switches. On an extracted core these are found by their nets in the cells.spice beside the
+    listing, since the extracted devices are numbered.
     """
+    skip = extracted_triode(Path(path).parent / "cells.spice")
     devices = []
     block = []
     for line in Path(path).read_text().splitlines():
@@ -121,7 +148,8 @@ def headroom_mv(path):
                if {"ids", "vds", "vdss"} <= d.keys() and abs(d["ids"]) > 1e-6
                and ".xn.xk" not in d["name"] and not re.search(r"\.xn\.xd\d[bc]\.", d["name"])
                and ".xg.xnk." not in d["name"]
-               and "xf.xm" not in d["name"]]
+               and "xf.xm" not in d["name"]
+               and not any(f".xc.{name}." in d["name"] + "." for name in skip)]
     if not margins:
         raise MeasurementError(f"{path}: no MOS operating points")
     return min(margins) * 1e3

@@ -141,3 +141,27 @@ def test_common_mode_ripple_on_a_short_record_fails():
 
 def test_unknown_kind_is_refused():
     assert post.main(["nothing"]) == 2
+
+
+EXTRACTED_CORE = """.subckt lanvara_core vdd vss xp xn q0 q1 q2 q3 q4 q5 b0 b1 vtune ibias
+X3 xn_tail q0 xn_l0 vss sg13_lv_nmos w=1u l=0.13u
+X4 vss ibias net_40_89_18_1 vss sg13_lv_nmos w=3u l=3.75u
+X5 ibias ibias net_7_1 vss sg13_lv_nmos w=3u l=3.75u
+X6 xg_k ibias vss vss sg13_lv_nmos w=3u l=3.75u
+X7 xn_l0 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+.ends lanvara_core
+"""
+
+
+@pytest.mark.parametrize("skipped, kept", [("x3", "x7"), ("x4", "x5"), ("x6", "x7")],
+                         ids=["DAC switch", "stacked diode", "start-up detector"])
+def test_headroom_finds_triode_devices_of_an_extracted_core_by_net(tmp_path, skipped, kept):
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CORE)
+    path = tmp_path / "operating.txt"
+    path.write_text(SHOW_ALL + f"""
+     device n.xf.xdut.xc.{skipped}.nsg n.xf.xdut.xc.{kept}.nsg
+        ids              1.7e-06              1.7e-06
+        vds                0.035                 0.40
+       vdss                 0.20                 0.20
+""")
+    assert post.headroom_mv(path) == pytest.approx(30, abs=1e-6)

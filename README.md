@@ -40,14 +40,15 @@ the whole-filter fixture that every bench uses.
 | `negr` | vdd vss yp yn q0..q5 ibias | 14.5 um by 0.13 um cross-coupled pair, drains to y through 0.49 pF, gates from the opposite y through 150 fF; 6-bit tail DAC, 6 uA LSB; the core's local diode (six strings of three units) |
 | `negx` | vss xp xn vg ibias | fixed cross-coupled pair on x (2.6 um by 0.2 um, 80 uA), gates from the opposite x through 55 fF, drains on x |
 | `varbank` | vss yp yn b0 b1 vtune | inversion-mode sg13_lv_nmos varactors on y: b0 one unit, b1 two, vtune 1.5 |
-| `lanvara_core` | vdd vss xp xn q0..q5 b0 b1 vtune ibias | gyrator, negr, negx and varbank, the cell to be drawn |
+| `lanvara_core` | vdd vss xp xn q0..q5 b0 b1 vtune ibias | gyrator, negr, negx and varbank, drawn by layout/lanvara_core.py |
 | `bias_tree` | vdd vss iref ibias_gm ibias_core ibias_buf vcm vbuf | mirrors from the 10 uA reference sized for matching, and two replica bias voltages |
 | `out_buffer` | vdd vss xp xn outp outn ibias vbuf | NMOS source followers, gates AC-coupled from x, 2 x 150 uA sinks |
 | `lanvara` | vdd vss inp inn outp outn iref q0..q5 b0 b1 vtune | top level |
 
 The pins: band code b1 b0 (a pin at 0 V switches its varactor units on, so band 0 is the
 lowest f0 and band 3 the highest), Q code q5..q0 (CMOS levels), vtune from 0 to vdd (higher
-is a higher f0). Until the core is drawn, x, y and every net between blocks carry kit
+is a higher f0). The core (gyrator, negr, negx and varbank) is drawn by script and simulated
+from its extracted netlist; the nets between the core and the other blocks carry kit
 `cparasitic` wire loads.
 
 Five choices differ from the plan, each with its reason in doc/notes/ or doc/design_review.rst:
@@ -62,10 +63,22 @@ Five choices differ from the plan, each with its reason in doc/notes/ or doc/des
 - Every simulation runs with chgtol=1e-12 and rshunt=1e12 (doc/notes/startup-run-time.md,
   doc/notes/negr-diode-string-convergence.md).
 
+## Layout
+
+![core layout](doc/lanvara_core_layout.png)
+
+`layout/lanvara_core.py` draws the core from the kit's PCells (`make layout`, which writes
+build/gds/lanvara_core.gds). It is 103.7 um by 169.7 um, 17,596 um2 (`signoff run
+signoff/core.toml`: DRC clean on the kit's KLayout deck, LVS matched, the area row missed
+against 15,000 um2). How each matched group is placed is in doc/layout.md. The plot above
+comes from `make layout-png`.
+
 ## Results
 
-All figures come from transistors: the schematic netlists with estimated wire loads, no
-layout. They were made by one whole `signoff run signoff/lanvara.toml` on the design of
+### Schematic
+
+These figures come from transistors: the schematic netlists with estimated wire loads, before
+the core was drawn. They were made by one whole `signoff run signoff/lanvara.toml` on the design of
 commit 5b036a8 (SIGNOFF OPEN, 21 of 28 spec items, every failure on the pending list), and
 the CI run of that commit gave the same figures. At ss_hot 2.44 GHz cannot be tuned in, so the Q rows there (q_low, q_high,
 q_high_decay, f0_pull) and nf are taken at the nearest setting, band 3 with vtune at vdd,
@@ -112,6 +125,44 @@ the loads come up, which is a settling and not a ringing.
 The Q spread at the held Q = 20 code with the kit's mismatch on in one group of devices at a
 time (`make spread`, 30 samples at tt) is in doc/spread.md.
 
+### Extracted core
+
+These figures come from the whole `signoff run signoff/lanvara.toml` on this design with the
+core extracted: 15 of 28 spec items passed and every spec failure was on the pending list. It
+ended SIGNOFF FAIL only because the circuit fault negx_gate_same_side, whose row now fails
+without it, was not yet on the pending list; it is now. The core is Magic's netlist with
+its parallel fingers merged (`make pex`); gm_in, bias_tree and out_buffer are still their
+schematics with wire loads. 2.44 GHz cannot be tuned in at any corner, so the Q rows and nf
+are taken at the nearest setting.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|
+| f0_low | at most 2.402 GHz | 1.543 | 1.519 | 1.301 | 1.763 | met |
+| f0_high | at least 2.480 GHz | 1.899 | 1.862 | 1.582 | 2.196 | missed everywhere |
+| q_low | at most 8 | 3.36 | 3.61 | 2.78 | 3.57 | met (off 2.44 GHz) |
+| q_high | at least 40 | 42.8 | 42.5 | 45.1 | 47.0 | met (off 2.44 GHz) |
+| q_high_decay | at least 1 dB | 24.4 | 23.9 | 19.2 | 25.7 | met |
+| f0_pull | at most 2 % | 0.12 | 0.44 | 0.57 | 0.04 | met |
+| q20_spread | at most 0.12 | 0.051 (30 samples) | | | | met |
+| q40_decay | at least 1 dB | 0.17 (worst of 30 samples) | | | | missed |
+| nf | at most 20 dB | 19.6 | 18.4 | 21.1 | 18.3 | missed at ss_hot |
+| power | at most 3.6 mW | 3.478 | | | | met |
+| func_typical | at least 10 dB | -4.6 | | | | missed |
+| func_corners | at least 10 dB | -4.6 | -4.2 | -2.5 | -13.2 | missed everywhere |
+| stability | at most 10 mV | 1.99 | 1.46 | 1.88 | 1.57 | met |
+| startup | at most 2 us | 1.12 | 1.30 | 1.36 | 0.90 | met |
+| q100 (stretch) | at least 100 | 709 | | | | met at tt |
+
+The project's rows: reach_2402 misses by 206 (ff_cold) to 820 MHz (ss_hot) and reach_2480 by
+284 to 898 MHz. The held codes, found on the schematic, sit 637 MHz below 2.44 GHz. The start-up
+run ends with x and y at 0.62 to 0.74 V, its ripple is 3.3 to 19.5 mV (ss_hot) and the
+smallest Vds over Vdsat is 8 mV (ss_hot) to 93 mV. stability_decaying gives at most 4.1 mV.
+
+The cause is the wiring of the drawn core, 51 to 93 fF on each of x and y and 24 to 29 fF on
+each gyrator gate node, against 8 to 13 fF planned (doc/notes/extraction-parasitics.md).
+A run on Magic's own netlist, finger by finger, put the top of the range lower still (1.73 GHz
+at tt, 1.44 GHz at ss_hot) and took 32 minutes, past CI's 30.
+
 ## Tools
 
 The project needs:
@@ -123,6 +174,7 @@ The project needs:
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | devices and corners |
 | Python 3 with numpy and pytest | measurements, trim searches and their tests |
 | make | the commands below |
+| KLayout's Python module (`$PYTHON_EXE`) with the kit's PCells | the layout script |
 
 The specification names scipy and scikit-rf for the measurements. Neither is used yet: the
 resonance fit is a linear least-squares fit in numpy, so neither is installed.
@@ -142,7 +194,10 @@ Other targets:
 
 | target | what it runs |
 |---|---|
-| `make signoff` | the whole sign-off |
+| `make signoff` | the whole sign-off, after `make pex` |
+| `make layout` | draws the core into build/gds/lanvara_core.gds |
+| `make pex` | the layout, Magic's netlist of the core (`signoff extract`) and the same with its parallel fingers merged, which the sign-off simulates |
+| `make layout-png` | redraws doc/lanvara_core_layout.png |
 | `make held-codes` | regenerates `benches/held_codes.spice`, the typical codes that the mismatch, power, start-up and stability decks hold |
 | `make block BLOCK=gm_in CORNER=ss_hot` | one block's own bench under `benches/blocks/` at one corner (core_cm is the x and y common-mode impedance at codes 0 and 63, negr_admittance the negr's admittance at y against code) |
 | `make crossings` | each block's shortest bench and the filter's tune at the four crossing corners under `benches/corners/`, outside CI; results in doc/crossings.md |
