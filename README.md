@@ -69,8 +69,10 @@ Five choices differ from the plan, each with its reason in doc/notes/ or doc/des
 
 `layout/lanvara_core.py` draws the core from the kit's PCells (`make layout`, which writes
 build/gds/lanvara_core.gds). It is 103.7 um by 169.7 um, 17,596 um2 (`signoff run
-signoff/core.toml`: DRC clean on the kit's KLayout deck, LVS matched, the area row missed
-against 15,000 um2). How each matched group is placed is in doc/layout.md. The plot above
+signoff/core.toml`: DRC clean on the kit's KLayout deck, LVS matched, SIGNOFF OPEN with the
+area row missed against 15,000 um2). That configuration also holds the x and y common modes
+of the extracted core at the operating point (core_op deck, 0.62 to 0.74 V over the corners,
+limits 0.55 to 0.85 V). How each matched group is placed is in doc/layout.md. The plot above
 comes from `make layout-png`.
 
 ## Results
