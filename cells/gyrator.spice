@@ -1,55 +1,72 @@
 * Lanvara gyrator: differential Wu-Ismail active inductor on x, internal node y
-.subckt gyrator vdd vss xp xn yp yn ibias vg
+.subckt gyrator vdd vss xp xn yp yn ibias itree vg
 
-* Loss per node at tt, band 3, vtune at vdd, code 0, in 1/Q units (G / omega C at 2.64 GHz,
-* C1 180 fF, C2 244 fF), from the operating point:
-*   x: pair 2 output 0.087, input pair 0.041, load 0.039, sense 0.008, pair 1 gate bias 0.007,
-*      negx gate bias 0.008, buffer bias 0.005, negx -0.114; sum 0.081
-*   y: pair 1 output 0.063, negr at code 0 0.043, load 0.019, varactors 0.009, sense 0.006,
-*      pair 2 gate bias 0.005; sum 0.145
-* The sum, 0.23, is below the measured 1/Q0 of 0.26; the rest is the phase of the pairs and
-* couplings. The pairs' own gm/gds of 13 to 16 sets the floor, and longer L does not raise it
-* in these models (doc/notes/gyrator-q0-drain-conductance.md).
+* Node capacitance and Gm at band 3, vtune at vdd, code 31, wiring budget loaded, from the
+* f0 shift for 10 fF added on x and on y (schematic):
+*   tt 2.80 GHz, C1 196 fF, C2 231 fF, Gm 3.74 mS
+*   ss_hot 2.42 GHz, C1 205 fF, C2 244 fF, Gm 3.39 mS
+*   ff_cold 3.21 GHz, C1 187 fF, C2 231 fF, Gm 4.19 mS
+* At ss_hot the reference raises the core current 8 percent, but the loads sit at 0.45 V of Vds
+* against 0.62 V at tt while their diode XPd stays at its Vsg, so the pairs' current stays flat
+* and Gm falls 9 percent.
+*
+* Power at tt, 1.2 V, code 63, from the operating point:
+*   gyrator pairs and senses    1.66 mA   1.99 mW
+*   negr at the top code        0.40 mA   0.48 mW
+*   gm_in, through the x loads  0.33 mA   0.40 mW
+*   out_buffer                  0.28 mA   0.34 mW
+*   negx                        0.08 mA   0.10 mW
+*   bias tree, references       0.22 mA   0.26 mW
+*   total                       2.97 mA   3.56 mW
+* The pairs' own gm/gds of 12 to 17 sets Q0 near 3 (doc/notes/gyrator-q0-drain-conductance.md).
 
 * pair 1, gates coupled from x, drains on y
 XM1p yp g1p s1p vss sg13_lv_nmos w=24u l=0.2u ng=12   ; 17 uA/um, gm near 4.1 mS at 400 uA
 XM1n yn g1n s1n vss sg13_lv_nmos w=24u l=0.2u ng=12
-XRs1 s1p s1n vss rppd w=8u l=0.8u                     ; about 30 ohm, gm Rs/2 near 0.07, Gm traded for the top of band at ss_hot
+XRs1 s1p s1n vss rppd w=16u l=0.5u                    ; about 8 ohm, all but a tie: gm Rs/2 of 0.07 cost 7 percent of Gm and bought no linearity worth it
 XT1p s1p tail1 vss vss sg13_lv_nmos w=40u l=0.3u ng=8 ; 10 uA/um; wider tails bring back the common-mode oscillation
 XT1n s1n tail1 vss vss sg13_lv_nmos w=40u l=0.3u ng=8
-XC1p xp g1p cap_cmim w=14u l=14u                      ; 300 fF, 14 times the gate
-XC1n xn g1n cap_cmim w=14u l=14u
-XB1p g1p vg vss rppd w=0.5u l=77u                     ; 40 kohm, corner 13 MHz
+XC1p g1p xp cap_cmim w=17.2u l=17.2u                  ; 450 fF, so the gate and its 6 fF of wiring take 10 percent of Gm; gate node on the top plate
+XC1n g1n xn cap_cmim w=17.2u l=17.2u
+XB1p g1p vg vss rppd w=0.5u l=77u                     ; 40 kohm, corner near 8 MHz
 XB1n g1n vg vss rppd w=0.5u l=77u
 
 * pair 2, gates coupled from y, drains crossed onto x
 XM2p xn g2p s2p vss sg13_lv_nmos w=24u l=0.2u ng=12
 XM2n xp g2n s2n vss sg13_lv_nmos w=24u l=0.2u ng=12
-XRs2 s2p s2n vss rppd w=8u l=0.8u
+XRs2 s2p s2n vss rppd w=16u l=0.5u
 XT2p s2p tail2 vss vss sg13_lv_nmos w=40u l=0.3u ng=8
 XT2n s2n tail2 vss vss sg13_lv_nmos w=40u l=0.3u ng=8
-XC2p yp g2p cap_cmim w=14u l=14u
-XC2n yn g2n cap_cmim w=14u l=14u
+XC2p g2p yp cap_cmim w=17.2u l=17.2u
+XC2n g2n yn cap_cmim w=17.2u l=17.2u
 XB2p g2p vg vss rppd w=0.5u l=77u
 XB2n g2n vg vss rppd w=0.5u l=77u
 
 * common-mode senses, each driving the tails of the pair whose drains it holds
-* Two 5 uA sinks pull the tap 0.2 V below the common mode, so x and y sit a tail Vgs plus
-* 0.2 V up (0.61 to 0.75 V over the corners) and the loads keep 0.1 V of margin at ss_cold.
-XRsy1 yp tail1 vss rppd w=0.5u l=77u                  ; 40 kohm, light on the tank
-XRsy2 yn tail1 vss rppd w=0.5u l=77u
-XRsx1 xp tail2 vss rppd w=0.5u l=77u
-XRsx2 xn tail2 vss rppd w=0.5u l=77u
-* The feed-forward caps keep the tails following the common mode above the sense pole. At
-* 10 fF the common-mode impedance of x and y turns past 90 degrees near 400 MHz.
-XFx1 xp tail2 cap_cmim w=3.7u l=3.7u                  ; 20 fF
-XFx2 xn tail2 cap_cmim w=3.7u l=3.7u
-XFy1 yp tail1 cap_cmim w=3.7u l=3.7u
-XFy2 yn tail1 cap_cmim w=3.7u l=3.7u
+* Five 5 uA sinks pull the tap 0.16 V below the common mode, so x and y sit a tail Vgs plus
+* 0.16 V up. With 0.2 V the loads were left 80 mV over Vdsat at ss_hot, too soft to pass the
+* reference's extra current to the pairs, and with 0.13 V x and y fell to 0.54 V at ff_cold.
+XRsy1 yp tail1 vss rppd w=0.5u l=25u                  ; 13 kohm, a sense pole high enough for small feed-forward caps
+XRsy2 yn tail1 vss rppd w=0.5u l=25u
+XRsx1 xp tail2 vss rppd w=0.5u l=25u
+XRsx2 xn tail2 vss rppd w=0.5u l=25u
+* The feed-forward caps keep the tails following the common mode above the sense pole. With
+* 40 kohm senses, 8 fF left the common-mode impedance at 168 degrees near 330 MHz (tt), and
+* with 20 kohm at 177 degrees near 550 MHz (ff_cold).
+XFx1 xp tail2 cap_cmim w=2.6u l=2.6u                  ; 10 fF, 83 degrees at most at ff_cold; each fF costs about 0.3 percent of f0
+XFx2 xn tail2 cap_cmim w=2.6u l=2.6u
+XFy1 yp tail1 cap_cmim w=2.6u l=2.6u
+XFy2 yn tail1 cap_cmim w=2.6u l=2.6u
 XSy1 tail1 ibias vss vss sg13_lv_nmos w=3u l=3.75u    ; DAC unit, 5 uA
 XSy2 tail1 ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XSy3 tail1 ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XSy4 tail1 ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XSy5 tail1 ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XSx1 tail2 ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XSx2 tail2 ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XSx3 tail2 ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XSx4 tail2 ibias vss vss sg13_lv_nmos w=3u l=3.75u
+XSx5 tail2 ibias vss vss sg13_lv_nmos w=3u l=3.75u
 
 * load reference, 8 units of the shared diode
 XRef1 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
@@ -68,10 +85,10 @@ XPd vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.3u          ; 40 uA at the loads' dens
 * the largest term of the Q spread.
 XSg1 vgb ibias vss vss sg13_lv_nmos w=3u l=3.75u      ; DAC unit, 5 uA
 XSg2 vgb ibias vss vss sg13_lv_nmos w=3u l=3.75u
-XPgd vgb vgb vdd vdd sg13_lv_pmos w=32u l=1.2u ng=4  ; low overdrive, and 38 um2 for matching
-XPg vg vgb vdd vdd sg13_lv_pmos w=32u l=1.2u ng=4    ; 10 uA
+XPgd vgb vgb vdd vdd sg13_lv_pmos w=64u l=1.2u ng=8  ; low overdrive, and 77 um2 for matching
+XPg vg vgb vdd vdd sg13_lv_pmos w=64u l=1.2u ng=8    ; 10 uA, wide for the lowest Vdsat under vg at ss_hot
 XMg vg vg rg vss sg13_lv_nmos w=1.5u l=1.5u          ; pair slice, long for matching
-XRg rg vss vss rppd w=0.5u l=57u                      ; 30 kohm, the long slice sits about 0.05 V under a 0.2 um one
+XRg rg vss vss rppd w=0.5u l=52u                      ; 27.4 kohm. Its drop follows the reference and rppd, so at ss_hot 30 kohm left XPg 14 mV in triode
 
 * gate level start-up
 * The core bias line takes 0.2 to 0.5 us to charge its mirror gates, and a vg that follows it
@@ -84,9 +101,27 @@ XNk2 k2 k vss vss sg13_lv_nmos w=0.5u l=0.5u
 XPs vg k2 vdd vdd sg13_lv_pmos w=1u l=0.5u            ; 0.5 um by 2 um let y overshoot during the ramp
 
 * PMOS current-source loads
-* x carries pair 2, the input pair's 160 uA and negx's 40 uA a side; y carries pair 1.
-XPxp xp vbp vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12   ; 10 uA/um, Vdsat 0.26 V at tt
-XPxn xn vbp vdd vdd sg13_lv_pmos w=60u l=0.3u ng=12
+* x carries pair 2, the input pair's 175 uA and negx's 40 uA a side; y carries pair 1.
+XPxp xp vbp vdd vdd sg13_lv_pmos w=39u l=0.3u ng=8    ; pair 2's share, 10 uA/um, Vdsat 0.26 V at tt
+XPxn xn vbp vdd vdd sg13_lv_pmos w=39u l=0.3u ng=8
 XPyp yp vbp vdd vdd sg13_lv_pmos w=39u l=0.3u ng=8
 XPyn yn vbp vdd vdd sg13_lv_pmos w=39u l=0.3u ng=8
+
+* x loads for the input pair and negx, from the tree
+* gm_in and negx run from the tree, so their share of x comes from it too and the reference
+* sets pair 2's current alone.
+XTr1 vbt itree vss vss sg13_lv_nmos w=3u l=3.75u      ; tree unit, 5 uA
+XTr2 vbt itree vss vss sg13_lv_nmos w=3u l=3.75u
+XTr3 vbt itree vss vss sg13_lv_nmos w=3u l=3.75u
+XTr4 vbt itree vss vss sg13_lv_nmos w=3u l=3.75u
+XPtd vbt vbt vdd vdd sg13_lv_pmos w=2u l=0.3u         ; 20 uA at the loads' density
+XPtp xp vbt vdd vdd sg13_lv_pmos w=21.5u l=0.3u ng=4  ; 215 uA, the input pair's 175 and negx's 40
+XPtn xn vbt vdd vdd sg13_lv_pmos w=21.5u l=0.3u ng=4
+
+* gate-node wiring budget
+* The kit's wire load is not drawn, so LVS ignores it and the extraction replaces it.
+XWg1p g1p vss cparasitic c=6f
+XWg1n g1n vss cparasitic c=6f
+XWg2p g2p vss cparasitic c=6f
+XWg2n g2n vss cparasitic c=6f
 .ends gyrator

@@ -25,36 +25,46 @@ XD5c ds5b ibias vss vss sg13_lv_nmos w=3u l=3.75u
 
 * cross-coupled pair, gates fed from the opposite y
 * Below the band the gyrator holds y at tens of ohms, so this loop cannot close there.
-XMp dp gp tail vss sg13_lv_nmos w=14.5u l=0.13u ng=4   ; 13 uA/um at the top code, -1.29 mS a side at ss_hot
+XMp dp gp tail vss sg13_lv_nmos w=14.5u l=0.13u ng=4   ; 13 uA/um at the top code, -1.31 mS a side at ss_hot
 XMn dn gn tail vss sg13_lv_nmos w=14.5u l=0.13u ng=4
 XCkp gp yn cap_cmim w=10u l=10u                      ; 150 fF against a gate of about 25 fF
 XCkn gn yp cap_cmim w=10u l=10u
-* The gate corner sits near 150 MHz on purpose. Its lead at f0 cancels the pair's own
+* The gate corner sits near 185 MHz on purpose. Its lead at f0 cancels the pair's own
 * gate charge, which grows with the tail current and would otherwise pull f0 down with the code.
-XRbp gp vbn vss rppd w=0.5u l=11.2u                  ; 5.8 kohm, corner near 150 MHz
-XRbn gn vbn vss rppd w=0.5u l=11.2u
+XRbp gp vbn vss rppd w=0.5u l=9.4u                   ; 4.9 kohm, corner near 185 MHz, holds c_pull at ss_hot
+XRbn gn vbn vss rppd w=0.5u l=9.4u
 
 * drains reach y through the coupling caps, so the DAC current never moves y
-XCcp yp dp cap_cmim w=18u l=18u                      ; 0.49 pF, 130 ohm at f0 against a few kohm at the drain
-XCcn yn dn cap_cmim w=18u l=18u
+XCcp yp dp cap_cmim w=18.4u l=18.4u                  ; 0.51 pF, 95 percent of the drain current reaches y
+XCcn yn dn cap_cmim w=18.4u l=18.4u
 
 * drain loads, current sources for the difference and a diode for the common mode
-XLp dp lg vdd vdd sg13_lv_pmos w=58u l=0.2u ng=8     ; low Vsg keeps the pair out of triode at 1.08 V and the top code
-XLn dn lg vdd vdd sg13_lv_pmos w=58u l=0.2u ng=8
-XRlp dp lg vss rppd w=0.5u l=38u                     ; 20 kohm sense, light against the drain
-XRln dn lg vss rppd w=0.5u l=38u
+* The loads set most of the drain node, and y sees that node through the drain caps,
+* so they are kept small (14 um) and their Vsg is not allowed to set the pair's room.
+XLp dp lg vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4    ; 13.5 uA/um at the top code, Vsg 0.69 V at ss_cold, top code
+XLn dn lg vdd vdd sg13_lv_pmos w=14u l=0.13u ng=4
+XRlp dp lg vss rppd w=0.5u l=60u                     ; 31 kohm sense, light against the drain
+XRln dn lg vss rppd w=0.5u l=60u
+
+* sense level shift
+* Two 5 uA units pull 10 uA through the senses, so the drains sit about 0.15 V above the
+* load gates. The loads stay in saturation and the pair keeps its room at 1.08 V.
+XLs1 lg ibias vss vss sg13_lv_nmos w=3u l=3.75u      ; the diode's unit, 5 uA each
+XLs2 lg ibias vss vss sg13_lv_nmos w=3u l=3.75u
 
 * gate bias replica: vbn = Vgs of a pair slice plus 0.24 V of DAC headroom
 XRp1 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XRp2 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XRp3 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XRp4 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
-XPd vbp vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8   ; 0.6 uA/um for a low Vdsat under vbn
-* 0.24 V splits the room at 1.08 V: XPr keeps 37 mV over Vdsat at ss_hot (43 mV at ss_cold),
-* the DAC units 14 mV at the top code at ss_hot (0.28 V left XPr 3 mV in triode there).
-XPr vbn vbp vdd vdd sg13_lv_pmos w=32u l=0.5u ng=8
-XMr vbn vbn rr vss sg13_lv_nmos w=1.45u l=0.13u     ; 13 uA/um, the pair's density at the top code
-XRr rr vss vss rppd w=0.5u l=23u                     ; 12 kohm, 0.24 V at 20 uA
+XPd vbp vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16  ; 0.3 uA/um for a low Vdsat under vbn
+* 0.23 V and the replica's higher density split the room at 1.08 V. In the whole filter's
+* start-up run XPr keeps 5 mV over Vdsat at ss_hot, the core's smallest margin, because the
+* reference raises this branch's current there. With 12 kohm the block bench gave the DAC units
+* 42 mV at the top code at ss_hot and 5 mV with fast passives, where the drop is lowest.
+XPr vbn vbp vdd vdd sg13_lv_pmos w=64u l=0.5u ng=16
+XMr vbn vbn rr vss sg13_lv_nmos w=1.1u l=0.13u      ; 18 uA/um, above the pair's 13, lifts the tail about 25 mV
+XRr rr vss vss rppd w=0.5u l=22u                     ; 11.5 kohm, 0.23 V at 20 uA; with the reference its drop rises at ss_hot, where 12 kohm left XPr 11 mV in triode
 
 * tail DAC, one leg a bit, 6 uA units switched in the drain
 XU0_0 l0 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u   ; 1.2 diode units, 6 uA at 13.5 um2, 378 uA at the top code

@@ -5,14 +5,17 @@ Run by signoff with its environment, or by hand with a corner name:
 Only figures reach standard output; the search's steps go to bench.log in the run folder.
 """
 import argparse
+import re
 import sys
 from dataclasses import replace
+from pathlib import Path
 
-from . import trim
+from . import post, trim
 from .filter import Filter
 from .measure import MeasurementError
 from .spice import Context, SimulationError
 
+HELD_CODES = Path(__file__).resolve().parent.parent / "benches" / "held_codes.spice"
 TARGET = 2.44e9
 BLE_LOW = 2.402e9
 BLE_HIGH = 2.480e9
@@ -112,6 +115,38 @@ def func(context, filter_):
     say("gain_db", gain)
 
 
+def highest_decaying(filter_, setting):
+    """Highest code at the setting's band and vtune whose ringing decays by 1 dB in 20 ns."""
+    best = replace(setting, code=trim.highest_stable_code(filter_.measure, setting))
+    while filter_.ring(best, filter_.measure([best])[0].f0) < 1 and best.code > 0:
+        best = replace(best, code=best.code - 1)
+    return best
+
+
+def held_codes(path=HELD_CODES):
+    """The .param values of benches/held_codes.spice."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(".param"):
+            for name, value in re.findall(r"(\w+)=(\S+)", line):
+                values[name] = float(value)
+    missing = {"q20_band", "q20_vtune"} - set(values)
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(sorted(missing))}")
+    return values
+
+
+def stab_decaying(context, filter_):
+    """Step response at the highest code that decays at this corner, at the held Q = 20 band and vtune."""
+    codes = held_codes()
+    setting = trim.Setting(int(codes["q20_band"]), codes["q20_vtune"], 0)
+    best = highest_decaying(filter_, setting)
+    context.note(f"stab_decaying: band {best.band} vtune {best.vtune:.4f} code {best.code}")
+    t, v = filter_.drain_step(best)
+    post.decaying_swing(t, v)
+    say("code", best.code)
+
+
 def held(context, filter_):
     """Typical codes for the held-code decks, as .param lines."""
     lines = []
@@ -125,24 +160,22 @@ def held(context, filter_):
         if name == "q20":
             q20 = s
 
-    # highest code whose ringing decays, at the Q = 20 band and vtune
-    best = replace(q20, code=trim.highest_stable_code(filter_.measure, q20))
-    while filter_.ring(best, filter_.measure([best])[0].f0) < 1 and best.code > 0:
-        best = replace(best, code=best.code - 1)
-    lines.append(f".param best_code={best.code}")
+    lines.append(f".param best_code={highest_decaying(filter_, q20).code}")
     print("\n".join(lines))
 
 
-BENCHES = {"tune": tune, "qtune": qtune, "noise": noise, "func": func, "held": held}
+BENCHES = {"tune": tune, "qtune": qtune, "noise": noise, "func": func, "held": held,
+           "stab_decaying": stab_decaying}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--corner", help="corner name when run outside signoff")
+    parser.add_argument("--core", help="extracted core netlist in place of its schematic, outside signoff")
     arguments = parser.parse_args(argv)
     try:
-        context = Context.from_environment(arguments.corner, arguments.bench)
+        context = Context.from_environment(arguments.corner, arguments.bench, arguments.core)
         BENCHES[arguments.bench](context, Filter(context))
     except (SimulationError, MeasurementError, OSError) as error:
         print(f"{arguments.bench} failed: {error}", file=sys.stderr)

@@ -1,4 +1,6 @@
 """The whole filter in its bench fixture, simulated through ngspice."""
+from pathlib import Path
+
 import numpy as np
 
 from . import measure
@@ -84,6 +86,26 @@ class Filter:
         self.context.note(f"ring band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
                           f"{decay:.2f} dB over 20 ns")
         return decay
+
+    def negr_drains(self):
+        """The negr's drain nodes: flat names in an extracted core, hierarchical in the schematic."""
+        text = self.context.netlist.read_text()
+        schematic = any(Path(line.split(None, 1)[1].strip()).name == "negr.spice"
+                        for line in text.splitlines() if line.lower().startswith(".include"))
+        prefix = "xf.xdut.xc.xn." if schematic else "xf.xdut.xc.xn_"
+        return prefix + "dp", prefix + "dn"
+
+    def drain_step(self, setting, stop=1e-6):
+        """Negr drain difference after a 10 mV differential step through the source, as (t, v)."""
+        plus, minus = self.negr_drains()
+        control = [".options reltol=1e-3", ".control", *alters(setting),
+                   f"tran 10p {stop:.4e} 0 20p",
+                   f"linearize v({plus}) v({minus})",
+                   f"let drain = v({plus}) - v({minus})", "wrdata stab.txt drain", ".endc"]
+        source = "Vin emfp 0 pwl(0 0 1n 0 1.05n 10m)"
+        folder, _ = self.context.run("stab", fixture(self.vdd, source) + "\n".join(control))
+        table = measure.load_table(folder / "stab.txt", 2)
+        return table[:, 0], table[:, 1]
 
     def noise_figure(self, setting, frequency):
         offset = 16.85 - self.context.temp

@@ -72,11 +72,9 @@ def oscillation_periods(t, v):
     return crossings
 
 
-def low_frequency_swing(folder, start):
-    """Peak-to-peak of the negative resistance's drain difference, averaged over each RF period."""
-    table = measure.load_table(folder / "stab.txt", 2)
-    t, v = table[:, 0], table[:, 1]
-    keep = t >= start(t)
+def low_frequency_swing_mv(t, v, start):
+    """Peak-to-peak of the negative resistance's drain difference after `start`, averaged over each RF period."""
+    keep = t >= start
     t, v = t[keep], v[keep]
     crossings = oscillation_periods(t, v)
     if crossings.size > 20 and (t[crossings[-1]] - t[crossings[0]]) / (crossings.size - 1) < 1e-9:
@@ -84,17 +82,42 @@ def low_frequency_swing(folder, start):
     else:
         averaged = period_average(t, v)
     if averaged.size < 10:
-        raise MeasurementError("stab.txt: too few periods")
-    say("lf_pp_mv", (averaged.max() - averaged.min()) * 1e3)
+        raise MeasurementError("drain record: too few periods")
+    return (averaged.max() - averaged.min()) * 1e3
+
+
+def window_swing_mv(t, v, start, stop):
+    """Plain peak-to-peak of v between start and stop, RF and slow parts together."""
+    keep = (t >= start) & (t <= stop)
+    if np.count_nonzero(keep) < 10:
+        raise MeasurementError(f"drain record holds too few points from {start:.3g} to {stop:.3g} s")
+    return float(v[keep].max() - v[keep].min()) * 1e3
 
 
 def stab(folder):
-    low_frequency_swing(folder, lambda t: t[-1] - 100e-9)
+    table = measure.load_table(folder / "stab.txt", 2)
+    t, v = table[:, 0], table[:, 1]
+    say("lf_pp_mv", low_frequency_swing_mv(t, v, t[-1] - 100e-9))
+
+
+def decaying_swing(t, v):
+    """Swing once the step's own ringing is over (after 200 ns), and what is left at the end.
+
+    A filter that rings steadily at RF keeps its end swing and loses nothing between the two
+    windows, while the period-averaged swing alone can stay small.
+    """
+    if t[-1] < 600e-9:
+        raise MeasurementError("drain record ends before 600 ns")
+    say("lf_pp_mv", low_frequency_swing_mv(t, v, 200e-9))
+    first = window_swing_mv(t, v, 200e-9, 300e-9)
+    last = window_swing_mv(t, v, t[-1] - 100e-9, t[-1])
+    say("end_pp_mv", last)
+    say("rf_change_db", 20 * np.log10(max(last, 1e-9) / max(first, 1e-9)))
 
 
 def stab_long(folder):
-    """Largest swing once the step's own ringing is over (after 200 ns)."""
-    low_frequency_swing(folder, lambda t: 200e-9)
+    table = measure.load_table(folder / "stab.txt", 2)
+    decaying_swing(table[:, 0], table[:, 1])
 
 
 def extracted_triode(path):

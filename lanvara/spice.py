@@ -5,7 +5,8 @@ import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ["gyrator", "negr", "negx", "varbank", "lanvara_core", "gm_in", "bias_tree", "out_buffer"]
+CELLS = ["gm_ref", "gyrator", "negr", "negx", "varbank", "lanvara_core", "gm_in", "bias_tree", "out_buffer"]
+CORE_CELLS = ["gm_ref", "gyrator", "negr", "negx", "varbank", "lanvara_core"]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 CORNER_FOLDER = ROOT / "benches" / "corners"
 # rshunt for the core diode's stacked strings, chgtol for the varactors' NQS charges
@@ -22,6 +23,18 @@ def write_spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck"]
     lines += [f"osdi {osdi / name}.osdi" for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def cell_includes(core=None):
+    """Include lines for every cell, with an extracted core in place of the core's schematic."""
+    names = CELLS if core is None else [name for name in CELLS if name not in CORE_CELLS]
+    lines = [f".include {ROOT / 'cells' / name}.spice" for name in names]
+    if core is not None:
+        core = Path(core).resolve()
+        if not core.is_file():
+            raise SimulationError(f"no extracted core {core}; run make pex first")
+        lines.append(f".include {core}")
+    return "\n".join(lines) + "\n"
 
 
 def corner_conditions(text):
@@ -48,7 +61,7 @@ class Context:
         self.log = open(self.folder / "bench.log", "a")
 
     @classmethod
-    def from_environment(cls, corner=None, bench="bench"):
+    def from_environment(cls, corner=None, bench="bench", core=None):
         if "SIGNOFF_DIR" in os.environ:
             return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                        os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
@@ -63,7 +76,7 @@ class Context:
         pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
         header.write_text(corner_text.replace("$PDK_ROOT", pdk))
         netlist = folder / "cells.spice"
-        netlist.write_text("".join(f".include {ROOT / 'cells' / name}.spice\n" for name in CELLS))
+        netlist.write_text(cell_includes(core))
         vdd, temp = corner_conditions(corner_text)
         return cls(folder, header, netlist, vdd, temp, corner)
 

@@ -23,7 +23,9 @@ MOS = re.compile(r"^(X\w+)\s.*\bsg13_lv_[np]mos\b")
 GROUPS = {
     "load reference diode": [("gyrator", r"XPd$")],
     "load reference units": [("gyrator", r"XRef\d+$")],
-    "PMOS loads": [("gyrator", r"XP[xy][pn]$")],
+    "PMOS loads": [("gyrator", r"XP[xyt][pn]$")],
+    "x loads' tree share": [("gyrator", r"X(Tr\d|Ptd)$")],
+    "gm reference": [("gm_ref", r"X\w+$")],
     "gyrator pairs": [("gyrator", r"XM[12][pn]$")],
     "gyrator tails": [("gyrator", r"XT[12][pn]$")],
     "sense sinks": [("gyrator", r"XS[xy]\d+$")],

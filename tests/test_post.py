@@ -165,3 +165,28 @@ def test_headroom_finds_triode_devices_of_an_extracted_core_by_net(tmp_path, ski
        vdss                 0.20                 0.20
 """)
     assert post.headroom_mv(path) == pytest.approx(30, abs=1e-6)
+
+
+def test_steady_ring_keeps_its_end_swing(tmp_path, capsys):
+    write_stab(tmp_path / "stab.txt", 0.0, rf_hz=1.64e9, duration=1e-6)
+    post.stab_long(tmp_path)
+    found = figures(capsys)
+    assert found["end_pp_mv"] == pytest.approx(600, rel=0.02)
+    assert abs(found["rf_change_db"]) < 0.5
+    assert found["lf_pp_mv"] < 5
+
+
+def test_decaying_ring_leaves_nothing_at_the_end(tmp_path, capsys):
+    t = np.arange(0, 1e-6, 4e-12)
+    v = 0.3 * np.exp(-t / 50e-9) * np.sin(2 * np.pi * 2.44e9 * t)
+    np.savetxt(tmp_path / "stab.txt", np.column_stack([t, v]))
+    post.stab_long(tmp_path)
+    found = figures(capsys)
+    assert found["end_pp_mv"] < 1e-3
+    assert found["rf_change_db"] < -100
+
+
+def test_decaying_swing_on_a_short_record_fails(tmp_path):
+    write_stab(tmp_path / "stab.txt", 0.0, duration=300e-9)
+    with pytest.raises(MeasurementError):
+        post.stab_long(tmp_path)

@@ -1,9 +1,24 @@
 import pytest
 
-from lanvara.spice import SimulationError, corner_conditions
+from lanvara.spice import CORE_CELLS, SimulationError, cell_includes, corner_conditions
 
 
 def test_corner_conditions_read_from_the_header():
     assert corner_conditions(".temp 85\n.param vdd=1.08\n") == (1.08, 85.0)
     with pytest.raises(SimulationError):
         corner_conditions(".temp 85\n")
+
+
+def test_extracted_core_replaces_the_core_schematics(tmp_path):
+    core = tmp_path / "core.spice"
+    core.write_text(".subckt lanvara_core\n.ends\n")
+    lines = cell_includes(core).splitlines()
+    assert lines[-1] == f".include {core}"
+    assert not any(name + ".spice" in line for line in lines for name in CORE_CELLS)
+    assert any("gm_in.spice" in line for line in lines)
+    assert sum("lanvara_core.spice" in line for line in cell_includes().splitlines()) == 1
+
+
+def test_missing_extracted_core_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        cell_includes(tmp_path / "absent.spice")

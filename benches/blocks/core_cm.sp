@@ -1,4 +1,5 @@
 * core_cm block bench: common-mode impedance of x and y in the whole filter
+.include cells/gm_ref.spice
 .include cells/gyrator.spice
 .include cells/negr.spice
 .include cells/negx.spice
