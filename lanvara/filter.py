@@ -1,4 +1,5 @@
 """The whole filter in its bench fixture, simulated through ngspice."""
+import re
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,15 @@ WIDE = "ac dec 400 0.2e9 10e9"   # for a low Q whose band edges fall outside SWE
 EMF = 1e-3          # per side, so the differential emf is twice this
 BURST = 5e-9
 SETTLE = 3e-9
+
+
+def defines_negr(netlist):
+    """Whether the netlist, or a file it includes, holds the negr schematic subcircuit."""
+    texts = [Path(netlist).read_text()]
+    for line in texts[0].splitlines():
+        if line.lower().startswith(".include"):
+            texts.append(Path(line.split(None, 1)[1].strip().strip('"')).read_text())
+    return any(re.search(r"^\.subckt\s+negr\s", text, re.I | re.M) for text in texts)
 
 
 def fixture(vdd, source="Vin emfp 0 dc 0 ac 0.5", offset=0.0):
@@ -89,10 +99,7 @@ class Filter:
 
     def negr_drains(self):
         """The negr's drain nodes: flat names in an extracted core, hierarchical in the schematic."""
-        text = self.context.netlist.read_text()
-        schematic = any(Path(line.split(None, 1)[1].strip()).name == "negr.spice"
-                        for line in text.splitlines() if line.lower().startswith(".include"))
-        prefix = "xf.xdut.xc.xn." if schematic else "xf.xdut.xc.xn_"
+        prefix = "xf.xdut.xc.xn." if defines_negr(self.context.netlist) else "xf.xdut.xc.xn_"
         return prefix + "dp", prefix + "dn"
 
     def drain_step(self, setting, stop=1e-6):

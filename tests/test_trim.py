@@ -97,3 +97,18 @@ def test_unstable_at_code_zero_fails():
     filter_ = Synthetic(q0=-4.0)
     with pytest.raises(MeasurementError):
         trim.find_code(filter_.measure, 0, 0.0, 20, [])
+
+
+def test_negr_schematic_found_inline_or_included(tmp_path):
+    from lanvara.filter import defines_negr
+    inline = tmp_path / "inline.spice"
+    inline.write_text("* cells\n.subckt negr vdd vss yp yn\n.ends negr\n")
+    assert defines_negr(inline)
+    cell = tmp_path / "negr.spice"
+    cell.write_text(".SUBCKT negr vdd vss\n.ends\n")
+    listing = tmp_path / "cells.spice"
+    listing.write_text(f".include {cell}\n")
+    assert defines_negr(listing)
+    flat = tmp_path / "flat.spice"
+    flat.write_text(".subckt lanvara_core vdd vss\nXxn_1 xn_dp a b c sg13_lv_nmos\n.ends\n")
+    assert not defines_negr(flat)
