@@ -80,9 +80,13 @@ echo "iout_over_tree = $&tree_ratio"
 echo "i_own_ua = $&i_own_ua"
 echo "rppd_conductance_ratio = $&g_ratio"
 
+* the start-up kick must be off once the loop runs
+let kick_idle_na = 1e9*abs(@n.xg1.xnsink.nsg13_lv_nmos[ids])
+echo "kick_idle_na = $&kick_idle_na"
+
 * headroom of every device of the block, Vds over Vdsat (PSP gives both positive for PMOS)
 let margin = 1
-foreach dev xd1 xd2 xn1 xn2a xn2b xn2c xn2d xn2e xn2f xn2g xn2h xnceil xnpush xnfloor xnlevel
+foreach dev xd1 xd2 xn1 xn2a xn2b xn2c xn2d xn2e xn2f xn2g xn2h xnceil xnpush xnfloor xnlevel xnsense
   let m = @n.xg1.{$dev}.nsg13_lv_nmos[vds] - @n.xg1.{$dev}.nsg13_lv_nmos[vdss]
   if m < margin
     let margin = m
@@ -113,8 +117,9 @@ let gm_ratio = gm_pair_ms/$gm_tt_ms
 echo "gm_pair_ms = $&gm_pair_ms"
 echo "gm_ratio = $&gm_ratio"
 
-* start-up: both ramps in one run, settling to 2 percent of the final value after each ramp
-save i(vout1) i(vout2)
+* start-up: both ramps in one run, settling to 2 percent of the final value after each ramp,
+* and the largest overshoot of the current and of the local diode's voltage over their final values
+save i(vout1) i(vout2) v(iout1) v(iout2)
 tran 5n 13u
 let final1 = i(vout1)[length(time) - 1]
 let final2 = i(vout2)[length(time) - 1]
@@ -129,6 +134,16 @@ let settle_slow_us = 1e6*settle2 - 10
 if settle_slow_us < 0
   let settle_slow_us = 0
 end
+let overshoot_pct = 100*(vecmax(i(vout1))/final1 - 1)
+if 100*(vecmax(i(vout2))/final2 - 1) > overshoot_pct
+  let overshoot_pct = 100*(vecmax(i(vout2))/final2 - 1)
+end
+let diode1 = v(iout1)[length(time) - 1]
+let diode2 = v(iout2)[length(time) - 1]
+let diode_overshoot_mv = 1e3*(vecmax(v(iout1)) - diode1)
+if 1e3*(vecmax(v(iout2)) - diode2) > diode_overshoot_mv
+  let diode_overshoot_mv = 1e3*(vecmax(v(iout2)) - diode2)
+end
 let final_fast_ua = 1e6*final1
 let final_slow_ua = 1e6*final2
 let startup_error_pct = 100*abs(final1/$iout_a - 1)
@@ -140,5 +155,7 @@ echo "settle_slow_us = $&settle_slow_us"
 echo "final_fast_ua = $&final_fast_ua"
 echo "final_slow_ua = $&final_slow_ua"
 echo "startup_error_pct = $&startup_error_pct"
+echo "overshoot_pct = $&overshoot_pct"
+echo "diode_overshoot_mv = $&diode_overshoot_mv"
 .endc
 .end
