@@ -98,6 +98,10 @@ XPk k vss vdd vdd sg13_lv_pmos w=0.5u l=10u           ; weak pull-up, always on
 XNk k ibias vss vss sg13_lv_nmos w=3u l=3.75u         ; one unit, in triode once the bias is up
 XPk2 k2 k vdd vdd sg13_lv_pmos w=0.5u l=0.5u
 XNk2 k2 k vss vss sg13_lv_nmos w=0.5u l=0.5u
+* XCk holds k at vdd through the supply ramp, so the switch is on from the start and vg rises
+* with vdd. Without it the switch turned on only near 85 ns at ss_hot, and the step of vg rang x
+* and y against each other.
+XCk k vdd cap_cmim w=4u l=4u                          ; 24 fF against 1 to 3 uA of XPk and one unit of XNk
 XPs vg k2 vdd vdd sg13_lv_pmos w=1u l=0.5u            ; 0.5 um by 2 um let y overshoot during the ramp
 
 * PMOS current-source loads

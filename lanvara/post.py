@@ -112,7 +112,7 @@ def decaying_swing(t, v):
     first = window_swing_mv(t, v, 200e-9, 300e-9)
     last = window_swing_mv(t, v, t[-1] - 100e-9, t[-1])
     say("end_pp_mv", last)
-    say("rf_change_db", 20 * np.log10(max(last, 1e-9) / max(first, 1e-9)))
+    say("swing_change_db", 20 * np.log10(max(last, 1e-9) / max(first, 1e-9)))
 
 
 def stab_long(folder):

@@ -172,7 +172,7 @@ def test_steady_ring_keeps_its_end_swing(tmp_path, capsys):
     post.stab_long(tmp_path)
     found = figures(capsys)
     assert found["end_pp_mv"] == pytest.approx(600, rel=0.02)
-    assert abs(found["rf_change_db"]) < 0.5
+    assert abs(found["swing_change_db"]) < 0.5
     assert found["lf_pp_mv"] < 5
 
 
@@ -183,7 +183,7 @@ def test_decaying_ring_leaves_nothing_at_the_end(tmp_path, capsys):
     post.stab_long(tmp_path)
     found = figures(capsys)
     assert found["end_pp_mv"] < 1e-3
-    assert found["rf_change_db"] < -100
+    assert found["swing_change_db"] < -100
 
 
 def test_decaying_swing_on_a_short_record_fails(tmp_path):
