@@ -80,3 +80,8 @@ latched near vdd, was rerun on the fixed core at tt: x and y sit near vdd while 
 and return to their final values by about 0.6 us. Scratch runs with a 20 us supply ramp (tt,
 ss_hot, ff_cold) show no common-mode ripple above 1 mV, and a 1 us dip of the supply to 0.85 V
 settles without ringing at the same corners. None of these is in CI.
+
+## The switch's own step
+
+On the first drawn core at ss_hot the switch turned on near 80 ns, vg stepped up, and x and y rang against each other for one or two half-cycles (19.3 of the 19.45 mV that startup_cm_ripple read). The detector node k started low, because its pull-up XPk is weak, so the switch stayed off during most of the ramp and then turned on at once. A 24 fF cap from vdd to k (XCk) now holds k high through the ramp, so the switch is on from the start and vg rises with vdd. On the schematic at ss_hot the y common mode's bump during the ramp fell from 0.38 to 0.33 V and the row from 5.5 to 5.2 mV (`signoff sim signoff/lanvara.toml startup --corner ss_hot --schematic`, with vg and the switch drive saved in a scratch copy of the deck). The switch still releases vg once the core's bias is up, and that release is smooth at every corner.
+
