@@ -1,4 +1,5 @@
-"""Extracted core with its parallel MOS fingers merged, so that every run evaluates fewer devices.
+"""Extracted core with its parallel MOS fingers merged, so that every run evaluates fewer devices,
+and the wiring capacitance of the core's RF nets beside their budgets.
 
 Magic writes one device a finger. Fingers with the same nets, model, length and width are
 merged into one device of their summed width, with ng set to their count and the junction
@@ -6,12 +7,18 @@ areas and perimeters summed on the net they belong to. RF devices (rfmode=1) are
 by finger, as signoff simulates them. Nothing else in the netlist changes.
 
     python3 -m lanvara.pex build/extracted/lanvara_core.spice build/extracted/lanvara_core_merged.spice
+    python3 -m lanvara.pex wiring build/extracted/lanvara_core.spice [build/extracted/varactor_rings.spice]
 """
 import re
 import sys
 from collections import OrderedDict
 from pathlib import Path
 
+CAP = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)", re.I)
+GROUND = {"vss", "0", "gnd"}
+# wiring budget per net in fF; the gate nodes are the gyrator instance's, flattened
+BUDGETS = {"xp": 20.0, "xn": 20.0, "yp": 25.0, "yn": 25.0,
+           "xg_g1p": 6.0, "xg_g1n": 6.0, "xg_g2p": 6.0, "xg_g2n": 6.0}
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sg13_lv_[np]mos)\s+(.*)$", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -75,7 +82,52 @@ def merge(text):
     return "\n".join(lines) + "\n", before, len(groups)
 
 
+def wiring(text, nets=BUDGETS):
+    """Extracted wiring of each net in fF: (to ground, to other nets). Device capacitance is not in
+    the C elements Magic writes, so this is the wiring alone. A net with no C element fails."""
+    found = {net: [0.0, 0.0] for net in nets}
+    for line in text.splitlines():
+        match = CAP.match(line)
+        if not match or line.lower().startswith(".c"):
+            continue
+        a, b, value = match.group(1).lower(), match.group(2).lower(), number(match.group(3)) * 1e15
+        for net, other in ((a, b), (b, a)):
+            if net in found and net != other:
+                found[net][0 if other in GROUND else 1] += value
+    missing = [net for net, (g, o) in found.items() if g == 0.0 and o == 0.0]
+    if missing:
+        raise NetlistError(f"no wiring capacitance found for {', '.join(missing)}")
+    return {net: tuple(v) for net, v in found.items()}
+
+
+def table(text, rings_text=None):
+    """The wiring table as text, each net beside its budget. With the varactor cells' own
+    extraction given, their capacitance on yp and yn (the gate rings against the guard rings and
+    the diffusions) is taken out of y's figures and shown apart."""
+    figures = wiring(text)
+    rings = wiring(rings_text, {"yp": 0, "yn": 0}) if rings_text else {}
+    lines = [f"{'net':8} {'ground':>8} {'others':>8} {'wiring':>8} {'budget':>8} {'rings':>8}  (fF)"]
+    over = []
+    for net, budget in BUDGETS.items():
+        ring = rings.get(net, (0.0, 0.0))
+        ground, others = figures[net][0] - ring[0], figures[net][1] - ring[1]
+        total = ground + others
+        if total > budget:
+            over.append(net)
+        lines.append(f"{net:8} {ground:8.2f} {others:8.2f} {total:8.2f} {budget:8.1f} {sum(ring):8.2f}"
+                     + ("  over" if total > budget else ""))
+    return "\n".join(lines) + "\n", over
+
+
 def main(argv):
+    if len(argv) in (3, 4) and argv[1] == "wiring":
+        try:
+            text, over = table(Path(argv[2]).read_text(), Path(argv[3]).read_text() if len(argv) == 4 else None)
+        except (OSError, NetlistError) as error:
+            print(f"pex: {error}", file=sys.stderr)
+            return 1
+        print(text, end="")
+        return 0
     if len(argv) != 3:
         print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
         return 2

@@ -44,3 +44,44 @@ def test_a_truncated_netlist_fails(tmp_path):
     source = tmp_path / "core.spice"
     source.write_text(CORE.split(".ends")[0])
     assert pex.main(["pex", str(source), str(tmp_path / "out.spice")]) == 1
+
+
+WIRED = """* wiring of a small core
+.subckt lanvara_core vdd vss xp xn
+C0 xp vss 2f
+C1 xn vss 2.5e-15
+C2 xp xn 1f
+C3 yp vss 10f
+C4 yp xg_g1p 0.5f
+C5 yn vss 10f
+C6 xg_g1p vss 1f
+C7 xg_g1n vss 1f
+C8 xg_g2p vss 1f
+C9 xg_g2n vss 1f
+.ends lanvara_core
+"""
+
+RINGS = """* varactor cells alone
+C0 yp vss 4f
+C1 yp c 0.2f
+C2 yn vss 4f
+"""
+
+
+def test_wiring_splits_ground_and_other_nets():
+    figures = pex.wiring(WIRED)
+    assert figures["xp"] == pytest.approx((2.0, 1.0))
+    assert figures["xn"] == pytest.approx((2.5, 1.0))
+    assert figures["xg_g1p"] == pytest.approx((1.0, 0.5))
+
+
+def test_rings_come_off_y_and_are_shown_apart():
+    text, over = pex.table(WIRED, RINGS)
+    yp = [line.split() for line in text.splitlines() if line.startswith("yp")][0]
+    assert [float(v) for v in yp[1:6]] == pytest.approx([6.0, 0.3, 6.3, 25.0, 4.2])
+    assert over == []
+
+
+def test_a_missing_net_fails():
+    with pytest.raises(pex.NetlistError):
+        pex.wiring(WIRED.replace("C9 xg_g2n vss 1f\n", ""))
