@@ -8,7 +8,9 @@ negative conductance on x (negx) was reviewed before it was sized (N1 to N6). Th
 start-up switch, added to fix F1, was reviewed after its first sizing by a reviewer who read
 only the specification, the plan and the netlists (G1 to G15). L1 to L5 come from the first
 extraction of the drawn core and were found by reading its netlist and the extracted runs,
-not by a reviewer. Runs named "scratch" below were
+not by a reviewer. H1 to H11 come from a reading of the corners-and-mismatch revision and the
+drawn core, and T1 to T5 from one fresh reviewer of the plan's third revision, which answers
+H1 and H2. Runs named "scratch" below were
 made on copies of the decks and cells and are not part of CI.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. "signoff" means a bench of
@@ -369,3 +371,120 @@ or run that covers it. "signoff" means a bench of
      - moderate
      - Planted as tests/faults/layout_ff_cap_via.patch.
      - signoff/core.toml [[fault]], caught by LVS.
+   * - H1
+     - The drawn core carried 51 to 93 fF of wiring on each of x and y and 24 to 29 fF on each
+       gyrator gate node, so the extracted filter topped at 1.90 GHz at tt and reached the band
+       at no corner.
+     - serious
+     - A wiring budget per net (20 fF on x, 25 fF on y, 6 fF on each gate node) carried on the
+       schematic as kit wire loads, and the core redrawn around x and y with each pair's
+       coupling caps above the pair. ``make pex`` prints each net's extracted wiring beside its
+       budget.
+     - signoff tune, func and noise on the extracted core at every corner; ``make pex``.
+   * - H2
+     - With a fixed bias current the schematic's top of band at ss_hot was 13 percent short.
+     - serious
+     - cells/gm_ref.spice sets the core current (doc/notes/gm-reference.md). Not closed: the
+       PMOS loads' mirror ratio falls at ss_hot and takes most of the reference's gain, so the
+       schematic still tops at 2.405 GHz there (doc/notes/band-with-wiring-budget.md).
+     - signoff tune at every corner; ``make block BLOCK=gm_ref``; f0_high on signoff/pending.
+   * - H3
+     - The held codes were searched on the schematic and held on the extracted core.
+     - serious
+     - ``make held-codes`` builds the extraction and searches on the merged extracted core
+       (``--core``), the netlist the sign-off simulates.
+     - signoff held at tt; tests/test_spice.py for the core swap.
+   * - H4
+     - func_typical, met at tt before the core was drawn, stood on the pending list.
+     - serious
+     - The redrawn core meets it (11.98 dB at tt, extracted, signoff run on 593514a's design),
+       and it left the pending list.
+     - signoff func at tt.
+   * - H5
+     - The common-mode feed-forward caps cost 21 fF on each of x and y.
+     - lesser
+     - Cut to 10 fF, with 13 kohm senses so that the common-mode loop keeps its phase
+       (doc/notes/common-mode-feed-forward-caps.md). The senses add about 0.02 of 1/Q0 a node.
+     - ``make block BLOCK=core_cm`` at every corner (80 to 82 degrees); signoff startup.
+   * - H6
+     - The gyrator's coupling caps had the gate node on the Metal5 bottom plate.
+     - lesser
+     - The gate node is the top plate (PLUS) of every coupling cap in the core.
+     - LVS in signoff/core.toml; ``make pex``'s gate-node wiring.
+   * - H7
+     - The layout script held three sets of helpers in 1,500 lines and printed twelve
+       KLayout warnings.
+     - lesser
+     - One set of placement helpers for every group; the kit's rfnmos PCell prints the warnings,
+       so the script mutes output while it makes a PCell. The script is about 1,330 lines, not
+       600 (layout_script_size on signoff/pending).
+     - ``make layout``.
+   * - H8
+     - stability_decaying passed at ss_cold on a filter that oscillated steadily at the held
+       best code, because the row averages over RF periods.
+     - serious
+     - stab_decaying is a command bench that finds, at its own corner, the highest code whose
+       ringing decays by 1 dB in 20 ns, and prints the plain peak-to-peak of the last 100 ns
+       (end_pp_mv, row stability_decaying_end) and its change against the 200 to 300 ns window (swing_change_db).
+     - signoff stab_decaying at every corner; tests/test_post.py (a steady 1.64 GHz ring keeps
+       its end swing).
+   * - H9
+     - The gate level's start-up switch rang x and y when it turned on, and took the ripple
+       row's margin at ss_hot.
+     - lesser
+     - A 24 fF cap from vdd to the detector node (XCk) keeps the switch on from the start of the
+       ramp, so vg rises with vdd and makes no step (doc/notes/gyrator-common-mode-oscillation.md).
+       The gm reference's start-up kick brings the core current up with the tree's, which
+       removed a later step of y (doc/notes/gm-reference.md).
+     - signoff startup (cm_ripple_mv) at every corner.
+   * - H10
+     - ``make typical`` measured nothing on a fresh clone, because it did not build the
+       extraction it simulates.
+     - serious
+     - ``make typical``, ``make held-codes`` and ``make crossings`` depend on ``make pex``.
+     - The README's commands, run on a fresh clone by .ci/run's ``make pex`` path.
+   * - H11
+     - The tune search took 7.3 of its 10 minutes at tt alone, so a loaded machine timed it
+       out.
+     - lesser
+     - Each time-out is at least twice the slowest time measured on the extracted core in the
+       signoff run on 593514a's design; tune went from 10 to 30 minutes, noise from 8 to 15.
+     - CI's run time.
+   * - T1
+     - The y budget could not give the C2 span that the band plan needs.
+     - serious
+     - The fixed capacitance on y came down first: the negr's paths from 63 to 42 fF
+       (doc/notes/negr-capacitance.md) and the feed-forward caps from 21 to 11 fF. The bank was
+       kept, since the schematic's span (2.13 to 2.80 GHz at tt) already covers ff_cold's
+       bottom (2.394 GHz).
+     - signoff tune at every corner.
+   * - T2
+     - The reference's offset moved every gyrator current while the DAC stayed on the tree.
+     - serious
+     - The reference feeds the core's local diode, so the pairs, the DAC and vg follow it
+       together. Its current error is 0.74 percent sigma over 30 samples at tt; it is its own
+       group in ``make spread``.
+     - benches/blocks/gm_ref_mc.sp; signoff mc_q20 and mc_q40.
+   * - T3
+     - The reference's largest moves are at the crossings, and pair 2 takes 1.5 times them.
+     - serious
+     - A ceiling and a floor against the tree's current hold the output within 0.825 to 1.14
+       of tt at every corner and crossing. The x loads' share for gm_in and negx comes from a
+       tree-fed PMOS (XPt), and negx's tail from the tree, so the reference sets pair 2 alone.
+       vg and the negr replica follow the reference, and their resistors were trimmed for
+       room at ss_hot.
+     - ``make block BLOCK=gm_ref`` at the eight corners; ``make crossings``; signoff startup
+       (headroom_mv).
+   * - T4
+     - The varactor cells' rings would use up y's wiring budget.
+     - serious
+     - The rings are counted apart, as the bank's own capacitance, by extracting the varactor
+       cells alone (``make pex``).
+     - ``make pex``'s wiring table.
+   * - T5
+     - The 0.12 mW left at tt was needed twice, for Gm and for nf at ss_hot.
+     - serious
+     - Gm over C came from capacitance and from cutting the degeneration to a tie (7 percent
+       of Gm) and raising the coupling caps to 450 fF, not from current. The power table sits
+       in cells/gyrator.spice (3.56 mW at tt, code 63). nf at ss_hot got no attempt of its own.
+     - signoff power; signoff noise.

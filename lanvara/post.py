@@ -137,9 +137,11 @@ def extracted_triode(path):
             ends = {drain, source}
             dac_switch = "xn_tail" in ends and any(re.fullmatch(r"xn_l\d", n) for n in ends)
             # the extractor may name the strings' inner nodes itself (net_...)
-            stacked = gate == "ibias" and "ibias" not in ends and any(
+            # the local diode is fed from the gm reference's output, iloc
+            local = gate in ("ibias", "iloc")
+            stacked = local and gate not in ends and any(
                 n.startswith(("xn_ds", "net_")) for n in ends)
-            detector = words[5] == "sg13_lv_nmos" and "xg_k" in ends and gate == "ibias"
+            detector = words[5] == "sg13_lv_nmos" and "xg_k" in ends and local
             if dac_switch or stacked or detector:
                 skip.add(words[0])
     return skip

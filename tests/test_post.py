@@ -149,12 +149,17 @@ X4 vss ibias net_40_89_18_1 vss sg13_lv_nmos w=3u l=3.75u
 X5 ibias ibias net_7_1 vss sg13_lv_nmos w=3u l=3.75u
 X6 xg_k ibias vss vss sg13_lv_nmos w=3u l=3.75u
 X7 xn_l0 ibias vss vss sg13_lv_nmos w=3.6u l=3.75u
+X8 vss iloc net_64_89_18_1 vss sg13_lv_nmos w=3u l=3.75u
+X9 xg_k iloc vss vss sg13_lv_nmos w=3u l=3.75u
+X10 xn_l1 iloc vss vss sg13_lv_nmos w=3.6u l=3.75u
 .ends lanvara_core
 """
 
 
-@pytest.mark.parametrize("skipped, kept", [("x3", "x7"), ("x4", "x5"), ("x6", "x7")],
-                         ids=["DAC switch", "stacked diode", "start-up detector"])
+@pytest.mark.parametrize("skipped, kept",
+                         [("x3", "x7"), ("x4", "x5"), ("x6", "x7"), ("x8", "x10"), ("x9", "x10")],
+                         ids=["DAC switch", "stacked diode", "start-up detector",
+                              "stacked diode fed by the reference", "detector fed by the reference"])
 def test_headroom_finds_triode_devices_of_an_extracted_core_by_net(tmp_path, skipped, kept):
     (tmp_path / "cells.spice").write_text(EXTRACTED_CORE)
     path = tmp_path / "operating.txt"
