@@ -16,9 +16,6 @@ layout: build/gds/lanvara_core.gds
 build/gds/lanvara_core.gds: layout/lanvara_core.py
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/lanvara_core.py $@ --rings build/gds/varactor_rings.gds
 
-# Magic's netlist of the core, the same with its parallel fingers merged, and the wiring of x, y
-# and the gate nodes beside their budgets, the varactor cells' own capacitance shown apart
-RINGS_TCL = gds readonly true\ngds read ../../gds/varactor_rings.gds\nload varactor_rings\nselect top cell\nexpand\nextract do local\nextract all\next2spice lvs\next2spice hierarchy off\next2spice subcircuit top on\next2spice cthresh 0\next2spice -o ../varactor_rings.spice\nquit -noprompt\n
 # The core's schematic as LVS compares it: the wiring budget's kit wire loads are not drawn
 # devices, so signoff/core.toml reads these copies without them.
 CORE_CELLS := lanvara_core gm_ref gyrator negr negx varbank
@@ -28,11 +25,13 @@ build/lvs/%.spice: cells/%.spice
 	mkdir -p build/lvs
 	sed '/ cparasitic /d' $< > $@
 
+# Magic's netlist of the core, the same with its parallel fingers merged, and the wiring of x, y
+# and the gate nodes beside their budgets, the varactor cells' own capacitance shown apart
 pex: layout lvs-netlist
 	signoff extract signoff/core.toml
 	mkdir -p build/extracted/rings
-	printf '$(RINGS_TCL)' > build/extracted/rings/rings.tcl
-	cd build/extracted/rings && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc rings.tcl > rings.log 2>&1
+	cd build/extracted/rings && magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  $(CURDIR)/layout/varactor_rings.tcl > rings.log 2>&1
 	$(PYTHON) -m lanvara.pex build/extracted/lanvara_core.spice build/extracted/lanvara_core_merged.spice
 	$(PYTHON) -m lanvara.pex wiring build/extracted/lanvara_core.spice build/extracted/varactor_rings.spice
 
@@ -65,23 +64,25 @@ typical: pex
 	for bench in tune qtune noise func mc_q20 mc_q40 held power startup stab stab_decaying; do \
 	  signoff sim signoff/lanvara.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; done
 
-# each block's shortest bench and the filter's tune on the extracted core at the crossings, outside CI
+# each block's shortest bench and the filter's tune on the extracted core at the crossings, outside
+# CI; one crossing a job, so `make -j4 crossings` runs them side by side
 CROSSINGS := ff_hot_low ss_cold_high ss_fast_passives ff_slow_passives
 CROSSING_BLOCKS := gm_in gm_ref bias_tree out_buffer varactor_cv varbank negr_admittance core_cm
-crossings: build/.spiceinit pex
+crossings: $(CROSSINGS:%=crossing-%)
+
+crossing-%: build/.spiceinit pex
 	mkdir -p build/crossings
-	for corner in $(CROSSINGS); do \
-	  for block in $(CROSSING_BLOCKS); do \
-	    $(MAKE) --no-print-directory block BLOCK=$$block CORNER=$$corner > build/crossings/$$block.$$corner.txt 2>&1 \
-	      || echo "$$block at $$corner: failed" >> build/crossings/failures.txt; \
-	  done; \
-	  $(PYTHON) -m lanvara.bench tune --corner $$corner --core build/extracted/lanvara_core_merged.spice > build/crossings/tune.$$corner.txt 2>&1 \
-	    || echo "tune at $$corner: failed" >> build/crossings/failures.txt; \
+	for block in $(CROSSING_BLOCKS); do \
+	  $(MAKE) --no-print-directory block BLOCK=$$block CORNER=$* > build/crossings/$$block.$*.txt 2>&1 \
+	    || echo "$$block at $*: failed" >> build/crossings/failures.txt; \
 	done
+	$(PYTHON) -m lanvara.bench tune --corner $* --core build/extracted/lanvara_core_merged.spice > build/crossings/tune.$*.txt 2>&1 \
+	  || echo "tune at $*: failed" >> build/crossings/failures.txt
 
 # Q spread at the held Q = 20 code with mismatch in one group of devices at a time
+JOBS ?= 4
 spread:
-	mkdir -p build && $(PYTHON) -m lanvara.spread > build/spread.md
+	mkdir -p build && $(PYTHON) -m lanvara.spread --jobs $(JOBS) > build/spread.md
 
 signoff: pex
 	signoff run signoff/core.toml

@@ -2,7 +2,8 @@
 .subckt gyrator vdd vss xp xn yp yn ibias itree vg
 
 * Node capacitance and Gm at band 3, vtune at vdd, code 31, wiring budget loaded, from the
-* f0 shift for 10 fF added on x and on y (schematic):
+* f0 shift for 10 fF added on x and on y (schematic, scratch AC runs on the design committed as
+* c8166d1):
 *   tt 2.80 GHz, C1 196 fF, C2 231 fF, Gm 3.74 mS
 *   ss_hot 2.42 GHz, C1 205 fF, C2 244 fF, Gm 3.39 mS
 *   ff_cold 3.21 GHz, C1 187 fF, C2 231 fF, Gm 4.19 mS
@@ -10,7 +11,7 @@
 * against 0.62 V at tt while their diode XPd stays at its Vsg, so the pairs' current stays flat
 * and Gm falls 9 percent.
 *
-* Power at tt, 1.2 V, code 63, from the operating point:
+* Power at tt, 1.2 V, code 63, from the operating point (schematic, the design of c8166d1):
 *   gyrator pairs and senses    1.66 mA   1.99 mW
 *   negr at the top code        0.40 mA   0.48 mW
 *   gm_in, through the x loads  0.33 mA   0.40 mW

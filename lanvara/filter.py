@@ -43,6 +43,7 @@ class Filter:
     def __init__(self, context):
         self.context = context
         self.vdd = context.vdd
+        self.results = {}   # setting: resonance; a search asks for some settings again
 
     def _ac(self, settings, sweeps):
         control = [".control"]
@@ -55,7 +56,22 @@ class Filter:
         return [measure.load_ac(folder / f"ac{index}.txt") for index in range(len(settings))]
 
     def measure(self, settings):
-        """Resonance for each setting, from one dense sweep each (0.12% steps)."""
+        """Resonance for each setting, from one dense sweep each (0.12% steps).
+
+        The simulation is deterministic, so a setting already swept in this bench is not swept
+        again: its result is kept and noted as such.
+        """
+        new = list(dict.fromkeys(s for s in settings if s not in self.results))
+        if new:
+            self.results.update(zip(new, self._sweep(new)))
+        for setting in settings:
+            if setting not in new:
+                result = self.results[setting]
+                self.context.note(f"ac band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
+                                  f"f0 {result.f0 / 1e9:.4f} GHz Q {result.q:.2f} fit {result.q_fit:.2f} (kept)")
+        return [self.results[setting] for setting in settings]
+
+    def _sweep(self, settings):
         responses = self._ac(settings, [SWEEP] * len(settings))
         results, wide = [], []
         for index, (f, h) in enumerate(responses):

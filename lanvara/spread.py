@@ -1,7 +1,10 @@
-"""Q spread at the held Q = 20 code with the kit's MOS mismatch on in one group of devices at a time.
+"""Q spread near Q = 20 with the kit's MOS mismatch on in one group of devices at a time.
 
     python3 -m lanvara.spread [--samples 30] [--jobs 4]
-Each group runs in its own folder under build/spread; the table goes to standard output.
+The held codes come from the extracted core, where the schematic's Q differs, so the code is
+searched again on the schematic, mismatch off, at the held band and vtune: the code whose Q is
+nearest 20. Each group runs in its own folder under build/spread; the table goes to standard
+output.
 """
 import argparse
 import os
@@ -12,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import measure
+from . import measure, trim
 from .measure import MeasurementError
 from .spice import CELLS, OPTIONS, ROOT, write_spiceinit
 
@@ -57,45 +60,82 @@ def scratch_cells(folder, group):
         (folder / f"{name}.spice").write_text("\n".join(lines) + "\n")
 
 
-def deck(folder, samples):
+def held_setting():
+    """The held Q = 20 band, vtune and code from benches/held_codes.spice."""
+    text = (ROOT / "benches" / "held_codes.spice").read_text()
+    value = {k: v for k, v in re.findall(r"\b(q20_\w+)=(\S+)", text)}
+    return trim.Setting(int(value["q20_band"]), float(value["q20_vtune"]), int(value["q20_code"]))
+
+
+def deck(cells, setting, body, mismatch=True):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
-    includes = "".join(f".include {folder / name}.spice\n" for name in CELLS)
-    return f"""* spread: Q at the held Q = 20 code, mismatch in one group
-.lib {models}/cornerMOSlv.lib mos_tt_mismatch
+    includes = "".join(f".include {cells / name}.spice\n" for name in CELLS)
+    return f"""* spread: Q near Q = 20, mismatch in one group
+.lib {models}/cornerMOSlv.lib {'mos_tt_mismatch' if mismatch else 'mos_tt'}
 .lib {models}/cornerRES.lib res_typ
 .lib {models}/cornerCAP.lib cap_typ
 .temp 27
 .param vdd=1.2
 {includes}.include {ROOT / 'cells' / 'lanvara.spice'}
 .include {ROOT / 'benches' / 'fixture.spice'}
-.include {ROOT / 'benches' / 'held_codes.spice'}
 {OPTIONS}
 Vdd vdd 0 {{vdd}}
 Vin emfp 0 dc 0 ac 0.5
 Ein emfn 0 emfp 0 -1
-XF vdd emfp emfn outp outn fixture_filter code={{q20_code}} band={{q20_band}} vtune={{q20_vtune}}
+XF vdd emfp emfn outp outn fixture_filter code={setting.code} band={setting.band} vtune={setting.vtune}
 .control
-setseed {SEED}
-let k = 0
-dowhile k < {samples}
-  reset
-  ac dec 2000 1.2e9 4.5e9
-  let h = v(outp) - v(outn)
-  wrdata ac{{$&k}}.txt real(h) imag(h)
-  destroy all
-  let k = k + 1
-end
+{body}
 .endc
 .end
 """
 
 
-def run_group(name, samples):
+SWEEP = """ac dec 2000 1.2e9 4.5e9
+let h = v(outp) - v(outn)
+wrdata {name} real(h) imag(h)
+destroy all"""
+
+
+def schematic_code(setting):
+    """Code nearest Q = 20 on the schematic, mismatch off, at the held band and vtune."""
+    folder = ROOT / "build" / "spread" / "code"
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+
+    def run(settings):
+        results = []
+        for s in settings:
+            (folder / "run.sp").write_text(deck(ROOT / "cells", s, SWEEP.format(name="ac.txt"), False))
+            result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+            if result.returncode != 0:
+                raise MeasurementError(f"code search: ngspice exit {result.returncode}")
+            results.append(measure.resonance(*measure.load_ac(folder / "ac.txt")))
+        return results
+
+    notes = []
+    code, result = trim.find_code(run, setting.band, setting.vtune, 20, notes)
+    if notes:
+        raise MeasurementError("code search: " + "; ".join(notes))
+    return trim.Setting(setting.band, setting.vtune, code), result
+
+
+def sample_deck(cells, setting, samples):
+    body = f"""setseed {SEED}
+let k = 0
+dowhile k < {samples}
+  reset
+  {SWEEP.format(name="ac{$&k}.txt")}
+  let k = k + 1
+end"""
+    return deck(cells, setting, body)
+
+
+def run_group(name, setting, samples):
     folder = ROOT / "build" / "spread" / re.sub(r"\W+", "_", name).strip("_")
     scratch_cells(folder / "cells", GROUPS[name])
     write_spiceinit(folder)
-    (folder / "run.sp").write_text(deck(folder / "cells", samples))
+    (folder / "run.sp").write_text(sample_deck(folder / "cells", setting, samples))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -110,11 +150,15 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=4)
     arguments = parser.parse_args(argv)
     try:
+        setting, nominal = schematic_code(held_setting())
         with ThreadPoolExecutor(arguments.jobs) as pool:
-            results = dict(zip(GROUPS, pool.map(lambda n: run_group(n, arguments.samples), GROUPS)))
+            results = dict(zip(GROUPS, pool.map(lambda n: run_group(n, setting, arguments.samples), GROUPS)))
     except (MeasurementError, OSError) as error:
         print(f"spread failed: {error}", file=sys.stderr)
         return 1
+    print(f"Band {setting.band}, vtune {setting.vtune:.4f} V, code {setting.code}: nominal Q "
+          f"{nominal.q:.2f} at {nominal.f0 / 1e9:.4f} GHz on the schematic; {arguments.samples} "
+          f"samples, seed {SEED}.\n")
     print(f"| mismatch on | sigma/mean of Q | mean Q |\n|---|---|---|")
     for name, (spread, mean) in results.items():
         print(f"| {name} | {spread:.3f} | {mean:.2f} |")

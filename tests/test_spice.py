@@ -22,3 +22,21 @@ def test_extracted_core_replaces_the_core_schematics(tmp_path):
 def test_missing_extracted_core_fails(tmp_path):
     with pytest.raises(SimulationError):
         cell_includes(tmp_path / "absent.spice")
+
+
+def test_core_cell_lists_agree():
+    """The drawn core's cells are named in the Makefile, in spice.py and in both configurations."""
+    import re
+    import tomllib
+    from lanvara.spice import ROOT
+
+    make = re.search(r"^CORE_CELLS := (.+)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
+    core = tomllib.loads((ROOT / "signoff" / "core.toml").read_text())
+    lanvara = tomllib.loads((ROOT / "signoff" / "lanvara.toml").read_text())
+
+    def names(config, prefix):
+        for cell in config["cell"]:
+            if cell["name"] == "lanvara_core":
+                return {path.removeprefix(prefix).removesuffix(".spice") for path in cell["schematic"]}
+
+    assert set(make) == set(CORE_CELLS) == names(core, "build/lvs/") == names(lanvara, "cells/")
