@@ -32,8 +32,17 @@ class Trim:
         return not self.notes
 
 
+TOLERANCE = 1e6    # Hz; the reach rows allow 5 MHz
+SECANT_STEPS = 2
+
+
 def tune_vtune(measure, band, code, target, vmax, notes, points=(7, 5)):
-    """vtune that puts f0 on target, by two grid passes and interpolation."""
+    """vtune that puts f0 on target, by two grid passes, interpolation and secant steps.
+
+    f0 bends over vtune where the varactors leave depletion, so the straight line through the
+    last grid pair can land a few MHz off; up to two secant steps from the nearest bracketing
+    point follow.
+    """
     low, high = 0.0, vmax
     for count in points:
         grid = np.linspace(low, high, count)
@@ -55,6 +64,17 @@ def tune_vtune(measure, band, code, target, vmax, notes, points=(7, 5)):
         f_low, f_high = f0[index], f0[index + 1]
     vtune = low + (high - low) * (target - f_low) / (f_high - f_low) if f_high > f_low else low
     result = measure([Setting(band, vtune, code)])[0]
+    for _ in range(SECANT_STEPS):
+        if abs(result.f0 - target) <= TOLERANCE:
+            break
+        if result.f0 < target:
+            low, f_low = vtune, result.f0
+        else:
+            high, f_high = vtune, result.f0
+        if f_high <= f_low:
+            break
+        vtune = low + (high - low) * (target - f_low) / (f_high - f_low)
+        result = measure([Setting(band, vtune, code)])[0]
     return vtune, result
 
 

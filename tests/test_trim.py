@@ -112,3 +112,11 @@ def test_negr_schematic_found_inline_or_included(tmp_path):
     flat = tmp_path / "flat.spice"
     flat.write_text(".subckt lanvara_core vdd vss\nXxn_1 xn_dp a b c sg13_lv_nmos\n.ends\n")
     assert not defines_negr(flat)
+
+
+def test_vtune_lands_within_tolerance_on_a_bent_curve():
+    filter_ = Synthetic()
+    filter_.f0 = lambda s: 2.0e9 + 0.6e9 * np.tanh(4 * s.vtune / VDD) ** 3
+    vtune, result = trim.tune_vtune(filter_.measure, 1, 30, 2.40e9, VDD, [], points=(4, 3))
+    assert abs(result.f0 - 2.40e9) <= trim.TOLERANCE
+    assert filter_.calls <= 4 + 3 + 1 + trim.SECANT_STEPS

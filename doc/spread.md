@@ -1,35 +1,59 @@
 # Q spread by device group
 
-Q at the held Q = 20 code (band 3, vtune 0.2623 V, code 31) at tt over 30 samples (seed 11), on transistors,
-with the kit's MOS mismatch on in one group of devices at a time and off (mm_ok=0) everywhere
-else, passives at their typical values. Made by `make spread` (lanvara/spread.py) on the design
-of the commit that adds this file; the table below is its output, copied in.
+The kit's MOS mismatch is turned on in one group of devices at a time and off (mm_ok=0)
+everywhere else, with passives at their typical values, over 30 samples (seed 11) at tt. Made
+by `make spread` (lanvara/spread.py) on the schematic with the wiring budget loaded, on the
+design of commit c2ff5c9. The held Q = 20 code comes from the extracted core, where it gives
+Q = 20 at 2.44 GHz, but on the schematic the same band 3, vtune 0.2286 V and code 39 gives
+Q = 68, which would scale every term by more than three. The run therefore searches its own
+code first, at the held band and vtune with mismatch off: code 32, nominal Q 20.36 at
+2.610 GHz.
 
 | mismatch on | sigma/mean of Q | mean Q |
 |---|---|---|
-| load reference diode | 0.028 | 19.94 |
-| load reference units | 0.011 | 19.85 |
-| PMOS loads | 0.014 | 19.92 |
-| gyrator pairs | 0.016 | 19.95 |
-| gyrator tails | 0.003 | 19.90 |
-| sense sinks | 0.004 | 19.92 |
-| gate level replica | 0.029 | 19.90 |
-| gate level start-up | 0.000 | 19.89 |
-| core local diode | 0.002 | 19.90 |
-| DAC units and switches | 0.006 | 19.90 |
-| negr pair, loads, replica | 0.008 | 19.92 |
-| varactors | 0.002 | 19.91 |
-| negx | 0.009 | 19.84 |
-| bias tree | 0.004 | 19.90 |
-| input pair | 0.008 | 19.91 |
-| buffer | 0.001 | 19.89 |
-| every device | 0.043 | 19.54 |
+| load reference diode | 0.017 | 20.39 |
+| load reference units | 0.007 | 20.34 |
+| PMOS loads | 0.008 | 20.36 |
+| x loads' tree share | 0.012 | 20.38 |
+| gm reference | 0.008 | 20.40 |
+| gyrator pairs | 0.017 | 20.44 |
+| gyrator tails | 0.003 | 20.38 |
+| sense sinks | 0.003 | 20.37 |
+| gate level replica | 0.028 | 20.37 |
+| gate level start-up | 0.000 | 20.36 |
+| core local diode | 0.000 | 20.37 |
+| DAC units and switches | 0.006 | 20.33 |
+| negr pair, loads, replica | 0.011 | 20.38 |
+| varactors | 0.002 | 20.39 |
+| negx | 0.008 | 20.32 |
+| bias tree | 0.005 | 20.37 |
+| input pair | 0.010 | 20.39 |
+| buffer | 0.001 | 20.37 |
+| every device | 0.057 | 20.40 |
 
-The two largest terms are still the references that set the gyrator's bias: the PMOS diode of
-the load reference (4 um by 0.3 um) and the gate level replica, whose error moves the pairs'
-Vds and with it their output conductance. The replica was made long throughout (its PMOS
-source and diode 32 um by 1.2 um, the slice 1.5 um by 1.5 um), which took its term from 0.049
-in the previous design to 0.029. The start-up switch adds nothing, since it is off once the
-bias is up. The sum in quadrature of the groups is 0.050, a little above the run with every
-device on (0.043). The sign-off row q20_spread, with the kit's whole mismatch model over its
-own 30 samples, gave 0.060.
+The largest term is the gate level replica (vg), which sets every gyrator and negx tail at
+once and moves the pairs' Vds and with it their output conductance. Next come the load
+reference diode and the gyrator pairs themselves. The gm reference, which sets the core's
+current, gives 0.008. Its own current error is 0.87 percent sigma in its block bench
+(benches/blocks/gm_ref_mc.sp, doc/notes/gm-reference.md). The start-up switch adds nothing,
+because it is off once the bias is up. The sum in quadrature of the groups is 0.045, against
+0.057 with every device on. The sign-off row q20_spread, with the kit's whole mismatch model on
+the extracted core over its own 30 samples, gave 0.051 in the CI run on c341de8's design.
+
+## The slow corners
+
+The sign-off takes the 30 samples at tt only. The same row's bench was run at the two slow
+corners with the held typical codes, on the extracted core (`signoff sim signoff/lanvara.toml
+mc_q20 --corner ss_hot --samples 30` and the same at ss_cold, seed as in the sign-off):
+
+| corner | Q at the held Q = 20 code | f0 | sigma/mean of Q |
+|---|---|---|---|
+| ss_hot | 13.4 to 16.4 | 2.07 to 2.13 GHz | 0.049 |
+| ss_cold | unstable in every sample (fitted Q -35 to -53) | 2.26 to 2.34 GHz | 0.112, of the peak's Q |
+
+The mismatch spread at ss_hot is as small as at tt. At ss_cold the held code takes x past 1 in
+every sample, so the filter oscillates. With Q at code 0 of 3.1 at ss_hot and 4.4 at ss_cold
+(qtune, CI run on c341de8), x at the held code moves from about 0.79 at 85 C to about 1.10 at
+-20 C on the same slow process. The Q code set at one temperature therefore does not hold over
+the temperature range, and a part trimmed warm can oscillate when cold. Every Q row trims at its
+own corner, so no row sees this; it stands on the pending list (q_temperature_drift).
