@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK ?= gm_in
 
-.PHONY: all test layout layout-png lvs-netlist pex block typical held-codes crossings spread signoff clean
+.PHONY: all test layout layout-png lvs-netlist pex block typical held-codes crossings spread budget-runs budget signoff clean
 
 all: test
 
@@ -83,6 +83,25 @@ crossing-%: build/.spiceinit pex
 JOBS ?= 4
 spread:
 	mkdir -p build && $(PYTHON) -m lanvara.spread --jobs $(JOBS) > build/spread.md
+
+# tune runs that change one term at a time from tt, for the budget; outside CI. The ff run at
+# 1.2 V and 27 C stops on a singular-matrix warning (signoff/pending), so it comes last and the
+# budget reads the others.
+budget-runs: pex
+	mkdir -p build/budget
+	signoff sim signoff/lanvara.toml tune --corner tt --schematic -j 1 --out build/budget/schematic_tt
+	signoff sim signoff/lanvara.toml tune --corner tt --at vdd=1.08,1.32 -j 1 --out build/budget/tt_supply
+	signoff sim signoff/lanvara.toml tune --corner tt --at temp=-20,85 -j 1 --out build/budget/tt_temperature
+	signoff sim signoff/lanvara.toml tune --corner ss_cold --at vdd=1.2 --at temp=27 -j 1 --out build/budget/process_ss
+	signoff sim signoff/lanvara.toml tune --corner ff_cold --at vdd=1.2 --at temp=27 -j 1 --out build/budget/process_ff
+
+# f0 and x budget of the sign-off run (make signoff), the crossings (make crossings) and the runs above
+BUDGET_RUNS := schematic_tt tt_supply tt_temperature process_ss
+budget:
+	mkdir -p build/budget
+	$(PYTHON) -m lanvara.budget build/signoff/lanvara $(BUDGET_RUNS:%=--extra build/budget/%) \
+	  --crossings build/crossings > build/budget/budget.md
+	cat build/budget/budget.md
 
 signoff: pex
 	signoff run signoff/core.toml
