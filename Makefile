@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK ?= gm_in
 
-.PHONY: all test layout layout-png lvs-netlist pex block typical held-codes crossings spread budget-runs budget signoff clean
+.PHONY: all test layout layout-png lvs-netlist pex block typical held-codes crossings spread budget-runs budget curves touchstone signoff clean
 
 all: test
 
@@ -102,6 +102,18 @@ budget:
 	$(PYTHON) -m lanvara.budget build/signoff/lanvara $(BUDGET_RUNS:%=--extra build/budget/%) \
 	  --crossings build/crossings > build/budget/budget.md
 	cat build/budget/budget.md
+
+# datasheet curves at tt from the merged extracted core, PNGs into doc/; data tables and runs
+# under build/curves
+curves:
+	$(PYTHON) -m lanvara.curves plots doc --corner tt
+
+# the filter's two-port at the Q = 20 setting, one corner a job (make -j2 touchstone); never committed
+TOUCHSTONE_CORNERS := tt ss_hot ss_cold ff_cold
+touchstone: $(TOUCHSTONE_CORNERS:%=touchstone-%)
+
+touchstone-%:
+	$(PYTHON) -m lanvara.curves touchstone --corner $*
 
 signoff: pex
 	signoff run signoff/core.toml
