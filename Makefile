@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK ?= gm_in
 
-.PHONY: all test layout layout-png lvs-netlist pex block typical held-codes crossings spread budget-runs budget curves touchstone signoff clean
+.PHONY: all test layout layout-png lvs-netlist pex block typical held-codes crossings spread budget-runs budget curves touchstone model-compression model-codes signoff clean
 
 all: test
 
@@ -114,6 +114,17 @@ touchstone: $(TOUCHSTONE_CORNERS:%=touchstone-%)
 
 touchstone-%:
 	$(PYTHON) -m lanvara.curves touchstone --corner $*
+
+# the model's compression curve (and its PNG into doc/) and its Q-code table at one corner,
+# fitted on the extracted core; outside CI
+model-compression: pex
+	mkdir -p build/model
+	$(PYTHON) -m lanvara.model compression --corner $(CORNER) --core build/extracted/lanvara_core_merged.spice > build/model/compression.$(CORNER).txt
+	$(PYTHON) -m lanvara.curves compression build/model/compression.$(CORNER).txt doc --corner $(CORNER)
+
+model-codes: pex
+	mkdir -p build/model
+	$(PYTHON) -m lanvara.model codes --corner $(CORNER) --core build/extracted/lanvara_core_merged.spice > build/model/codes.$(CORNER).txt
 
 signoff: pex
 	signoff run signoff/core.toml

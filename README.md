@@ -161,20 +161,18 @@ The project needs:
 |---|---|
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 with the kit's OSDI models | every simulation, one thread a run |
+| OpenVAF (`openvaf`) | compiles model/resonator.va for ngspice |
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | devices and corners |
-| Python 3 with numpy and pytest | measurements, trim searches and their tests |
+| Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest | measurements, trim searches, the model's fit, the error budget, the datasheet's curves and the tests |
 | make | the commands below |
 | KLayout's Python module (`$PYTHON_EXE`) with the kit's PCells | the layout script |
-
-The specification names scipy and scikit-rf for the measurements. Neither is used yet: the
-resonance fit is a linear least-squares fit in numpy, so neither is installed.
 
 ## Commands
 
 The typical characterisation (every bench once at tt on the extracted core, each in its own
 folder under build/typical; it builds the layout and extraction first):
 
-    python3 -m pip install numpy pytest && make typical
+    python3 -m pip install numpy scipy scikit-rf matplotlib pytest && make typical
 
 The tests:
 
@@ -191,8 +189,12 @@ Other targets:
 | `make layout-png` | redraws doc/lanvara_core_layout.png |
 | `make held-codes` | regenerates `benches/held_codes.spice`, the typical codes that the mismatch, power, start-up and stability decks hold, searched on the merged extracted core |
 | `make block BLOCK=gm_in CORNER=ss_hot` | one block's own bench under `benches/blocks/` at one corner (core_cm is the x and y common-mode impedance at codes 0 and 63, negr_admittance the negr's admittance at y against code) |
-| `make crossings` | each block's shortest bench and the filter's tune on the extracted core at the four crossing corners under `benches/corners/`, outside CI; results in doc/crossings.md |
-| `make spread` | Q at the held Q = 20 code over 30 samples with the kit's mismatch on in one group of devices at a time; results in doc/spread.md |
+| `make crossings` (or `make -j3 crossings`, one crossing a job) | each block's shortest bench and the filter's tune on the extracted core at the four crossing corners under `benches/corners/`, outside CI; results in doc/crossings.md |
+| `make spread` | Q near Q = 20 over 30 samples with the kit's mismatch on in one group of devices at a time, on the schematic at its own Q = 20 code; results in doc/spread.md |
+| `make budget-runs`, `make budget` | tune runs that change one term at a time from tt, then the f0 and x budget of the sign-off run in build/signoff/lanvara (lanvara/budget.py) |
+| `make curves` | the datasheet's curves at tt on the extracted core, into doc/ |
+| `make touchstone` | the filter's two-port at the Q = 20 setting of each corner, build/touchstone/lanvara_CORNER.s2p (not committed) |
+| `make model-compression CORNER=tt`, `make model-codes CORNER=tt` | the model's compression curve (and doc/compression_CORNER.png) and its Q against every code and band |
 
 ## How the benches work
 
