@@ -3,6 +3,7 @@ import argparse
 import os
 import shutil
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -11,7 +12,7 @@ import skrf
 
 from . import measure, trim
 from .bench import TARGET, held_codes
-from .filter import SWEEP, WIDE, Filter, alters, fixture
+from .filter import Filter, alters, fixture
 from .measure import MeasurementError
 from .spice import CORNER_FOLDER, ROOT, Context, SimulationError, cell_includes, corner_conditions
 
@@ -151,7 +152,8 @@ def read_table(path, columns, minimum=3, given=None, defaults=None):
 # drawing
 
 def title(meta):
-    return f"{meta['corner']}, {meta['netlist']}, {meta['setting']}"
+    """Wrapped to the figure's width."""
+    return "\n".join(textwrap.wrap(f"{meta['corner']}, {meta['netlist']}, {meta['setting']}", 64))
 
 
 def figure(meta, xlabel, ylabel):
@@ -265,30 +267,6 @@ def draw_compression(table, outdir, given=None):
 
 # simulations
 
-def sweep_resonances(filter_, settings):
-    """Resonance for each setting, or None where the fit fails; the bench's sweeps, no cache."""
-    responses = filter_._ac(settings, [SWEEP] * len(settings))
-    results, failed = [], []
-    for index, (f, h) in enumerate(responses):
-        try:
-            results.append(measure.resonance(f, h))
-        except MeasurementError:
-            results.append(None)
-            failed.append(index)
-    if failed:
-        wide = filter_._ac([settings[i] for i in failed], [WIDE] * len(failed))
-        for index, (f, h) in zip(failed, wide):
-            try:
-                results[index] = measure.resonance(f, h)
-            except MeasurementError as error:
-                filter_.context.note(f"{describe(settings[index])}: no resonance: {error}")
-    for setting, result in zip(settings, results):
-        if result is not None:
-            filter_.context.note(f"{describe(setting)}: f0 {result.f0 / 1e9:.4f} GHz Q {result.q:.2f} "
-                                 f"fit {result.q_fit:.2f}")
-    return results
-
-
 def base_meta(context_, setting_text):
     return {"corner": context_.corner, "netlist": NETLIST, "setting": setting_text,
             "temperature_c": f"{context_.temp:g}", "vdd_v": f"{context_.vdd:g}"}
@@ -318,7 +296,7 @@ def tuning_curve(corner, held, data):
     # f0 moves over the lower 0.4 V of vtune and hardly above it, so the grid is dense there
     grid = np.unique(np.round(np.concatenate([np.linspace(0, context_.vdd, VTUNE_POINTS), KNEE_VTUNE]), 4))
     settings = [trim.Setting(band, float(vtune), held.code) for band in range(trim.BANDS) for vtune in grid]
-    results = sweep_resonances(filter_, settings)
+    results = filter_.sweep(settings, strict=False)
     rows = [(s.band, s.vtune, r.f0, r.q, int(r.stable)) for s, r in zip(settings, results) if r is not None]
     if len(rows) < len(settings):
         raise MeasurementError(f"{len(settings) - len(rows)} tuning points without a resonance "
@@ -333,7 +311,7 @@ def q_curve(corner, held, data):
     context_ = context(corner, "q_code")
     filter_ = Filter(context_)
     settings = [trim.Setting(held.band, held.vtune, code) for code in Q_CODES]
-    results = sweep_resonances(filter_, settings)
+    results = filter_.sweep(settings, strict=False)
     rows = [(s.code, r.f0, r.q, r.q_fit, int(r.stable)) for s, r in zip(settings, results) if r is not None]
     lost = [s.code for s, r in zip(settings, results) if r is None]
     meta = base_meta(context_, f"band {held.band}, vtune {held.vtune:.4f} V")
@@ -347,7 +325,7 @@ def q_curve(corner, held, data):
 
 def noise_curve(corner, held, data):
     context_ = context(corner, "noise")
-    result = sweep_resonances(Filter(context_), [held])[0]
+    result = Filter(context_).sweep([held], strict=False)[0]
     # source resistors at 290 K
     offset = 16.85 - context_.temp
     control = [".control", *alters(held),

@@ -63,7 +63,7 @@ class Filter:
         """
         new = list(dict.fromkeys(s for s in settings if s not in self.results))
         if new:
-            self.results.update(zip(new, self._sweep(new)))
+            self.results.update(zip(new, self.sweep(new)))
         for setting in settings:
             if setting not in new:
                 result = self.results[setting]
@@ -71,7 +71,9 @@ class Filter:
                                   f"f0 {result.f0 / 1e9:.4f} GHz Q {result.q:.2f} fit {result.q_fit:.2f} (kept)")
         return [self.results[setting] for setting in settings]
 
-    def _sweep(self, settings):
+    def sweep(self, settings, strict=True):
+        """Resonance for each setting from fresh sweeps; where strict is off, a setting whose
+        response cannot be fitted gives None instead of stopping the run."""
         responses = self._ac(settings, [SWEEP] * len(settings))
         results, wide = [], []
         for index, (f, h) in enumerate(responses):
@@ -83,10 +85,18 @@ class Filter:
         if wide:
             responses = self._ac([settings[i] for i in wide], [WIDE] * len(wide))
             for index, (f, h) in zip(wide, responses):
-                results[index] = measure.resonance(f, h)
+                try:
+                    results[index] = measure.resonance(f, h)
+                except MeasurementError as error:
+                    if strict:
+                        raise
+                    setting = settings[index]
+                    self.context.note(f"ac band {setting.band} vtune {setting.vtune:.4f} code "
+                                      f"{setting.code}: no resonance: {error}")
         for setting, result in zip(settings, results):
-            self.context.note(f"ac band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
-                              f"f0 {result.f0 / 1e9:.4f} GHz Q {result.q:.2f} fit {result.q_fit:.2f}")
+            if result is not None:
+                self.context.note(f"ac band {setting.band} vtune {setting.vtune:.4f} code {setting.code}: "
+                                  f"f0 {result.f0 / 1e9:.4f} GHz Q {result.q:.2f} fit {result.q_fit:.2f}")
         return results
 
     def _transient(self, name, setting, source, stop):

@@ -23,7 +23,7 @@ def test_setting_swept_once():
         swept.extend(settings)
         return [SimpleNamespace(f0=2.4e9 + s.code * 1e6, q=20.0, q_fit=20.0) for s in settings]
 
-    filter_._sweep = sweep
+    filter_.sweep = sweep
     a, b = Setting(3, 0.25, 31), Setting(3, 0.25, 32)
     first = filter_.measure([a, b, a])
     second = filter_.measure([b, Setting(3, 0.25, 33)])
