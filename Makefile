@@ -61,7 +61,7 @@ held-codes: pex
 
 # the typical characterisation: every bench once at tt, on the extracted core
 typical: pex
-	for bench in tune qtune noise func mc_q20 mc_q40 held power startup stab stab_decaying; do \
+	for bench in tune qtune model noise func mc_q20 mc_q40 held power startup stab stab_decaying; do \
 	  signoff sim signoff/lanvara.toml $$bench --corner tt --samples 0 --out build/typical/$$bench || exit 1; done
 
 # each block's shortest bench and the filter's tune on the extracted core at the crossings, outside

@@ -5,3 +5,7 @@ The model bench puts the input P1dB at -47.4 dBm at tt, -49.1 at ss_cold and -47
 With the model's limiters turned on one at a time at tt's P1dB, the gyrator pairs give 0.60 dB of compression, the negr 0.45 dB and negx 0.23 dB, while gm_in and out_buffer add 0.02 dB. At P1dB each pair's gate sees about 20 mV a side. The plan counted on degenerated pairs losing under 1.2 percent of Gm at that swing, but the degeneration was cut to an 8 ohm tie to win Gm for the band (doc/notes/band-with-wiring-budget.md), and the negr and negx, which the plan took to limit later, give more than half of the compression between them.
 
 The remedies trade against rows that already miss. Degeneration back on the pairs costs Gm, and so the top of the band at the slow corners. Less gain from gm_in costs noise figure, which misses at ss_hot. A negr with more overdrive per uA limits later but needs current that the power row has little room for. None was tried yet. The model also reads 0.5 to 1.3 dB low against the transistors, because its tanh shapes come from DC sweeps and its varactors are linear.
+
+## What it would cost
+
+The pairs' limit follows their overdrive. At equal Gm, a limit 1.5 dB higher (19 percent more swing) needs 19 percent more overdrive and so about 19 percent more current in the pairs, 0.32 mA or 0.38 mW at 1.2 V. The power row has 0.26 mW left at the top code (3.344 mW against 3.6). At equal current, the same overdrive costs 19 percent of Gm and so of f0, which the slow corners cannot give. The negr and negx are sized the same way. P1dB therefore meets -46 dBm with margin only together with a power or band change, and it is left for the core's next sizing, with the band at the slow corners.
