@@ -89,8 +89,8 @@ def table(run):
     run = Path(run)
     if not (run / "spec").is_dir():
         raise DatasheetError(f"{run}: no spec folder; run signoff first")
-    lines = ["| row | limit | tt | ss_hot | ss_cold | ff_cold | source | status |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | min | typical (tt) | max | ss_hot | ss_cold | ff_cold | source | status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for spec in rows():
         bench, name = spec["figure"].split(".")
         status = "stretch, " if spec.get("stretch") else ""
@@ -98,6 +98,7 @@ def table(run):
             statistic = spec.get("statistic") or ("min" if "min" in spec else "max")
             result = sampled_value(run, bench, name, statistic)
             cells = ["not run", "", "", ""]
+            spread = ["", ""]
             if result is not None:
                 value, count = result
                 cells[0] = f"{value:.3g} ({count} samples)"
@@ -114,11 +115,13 @@ def table(run):
                 cells.append("not built" if value is None else f"{value:.4g}")
                 if value is not None:
                     values.append(value)
+            spread = [f"{min(values):.4g}", f"{max(values):.4g}"] if len(values) > 1 else ["", ""]
             if not values:
                 status += "not built"
             else:
                 status += "met" if all(met(spec, v) for v in values) else "missed"
-        lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(cells) +
+        row = [spread[0], cells[0], spread[1]] + cells[1:]
+        lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(row) +
                      f" | {source(bench)} | {status} |")
     return "\n".join(lines)
 
