@@ -4,6 +4,8 @@ The model bench puts the input P1dB at -47.4 dBm at tt, -49.1 at ss_cold and -47
 
 With the model's limiters turned on one at a time at tt's P1dB, the gyrator pairs give 0.60 dB of compression, the negr 0.45 dB and negx 0.23 dB, while gm_in and out_buffer add 0.02 dB. At P1dB each pair's gate sees about 20 mV a side. The plan counted on degenerated pairs losing under 1.2 percent of Gm at that swing, but the degeneration was cut to an 8 ohm tie to win Gm for the band (doc/notes/band-with-wiring-budget.md), and the negr and negx, which the plan took to limit later, give more than half of the compression between them.
 
+ss_cold is the worst corner because its Q = 20 code is 21, against 39 at tt. The negr's gn and its limit both come from the DAC's tail current, so at a low code the negr runs at a low overdrive and limits at a small swing. A negr whose code switches pair segments at a fixed current density would keep its limit at every code, which is a change of the negr's architecture.
+
 The remedies trade against rows that already miss. Degeneration back on the pairs costs Gm, and so the top of the band at the slow corners. Less gain from gm_in costs noise figure, which misses at ss_hot. A negr with more overdrive per uA limits later but needs current that the power row has little room for. None was tried yet. The model also reads 0.5 to 1.3 dB low against the transistors, because its tanh shapes come from DC sweeps and its varactors are linear.
 
 ## What it would cost
