@@ -99,7 +99,8 @@ At ss_hot 2.44 GHz cannot be tuned in, so the Q rows, nf, func_corners and the m
 there are taken at the nearest setting (band 3, vtune at vdd, about 2.25 GHz), and at ss_cold
 the model rows at 2.425 GHz. The sampled rows take 30 mismatch samples at tt. Power is taken
 at tt with the top Q code. At the Q = 20 code the filter draws 2.65 mA at
-1.2 V (3.18 mW, operating point of the extracted filter at tt).
+1.2 V (3.18 mW, operating point of the extracted filter at tt), which is within the 3.6 mW
+row but not the 2 mW at Q = 20 that the specification's description names.
 
 ## Trim
 
