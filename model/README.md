@@ -85,7 +85,7 @@ P1dB, and bench.log gives the IM3 slope up to 10 dB below P1dB.
 ## Results
 
 Hand runs on the merged extracted core of this design (`signoff sim` of the bench at tt printed the
-same three figures, and so did the CI run on 098df8d at every corner):
+same three figures, and so did the CI runs on 098df8d and 4b3d7ab at every corner):
 
 | corner | setting (band, vtune, code) | filter f0, Q | model f0, Q | f0_err_pct | p1db_dbm | iip3_dbm |
 |---|---|---|---|---|---|---|
