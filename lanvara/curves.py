@@ -1,6 +1,5 @@
 """Datasheet curves and Touchstone files of the whole filter, with the extracted core."""
 import argparse
-import os
 import shutil
 import sys
 import textwrap
@@ -14,7 +13,7 @@ from . import measure, trim
 from .bench import TARGET, held_codes
 from .filter import Filter, alters, fixture
 from .measure import MeasurementError
-from .spice import CORNER_FOLDER, ROOT, Context, SimulationError, cell_includes, corner_conditions
+from .spice import ROOT, Context, SimulationError
 
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
@@ -46,24 +45,11 @@ class TableError(MeasurementError):
 # run folders
 
 def context(corner, name):
-    """A fresh run folder under build/curves/runs, with the extracted core in the netlist.
-
-    This mirrors Context.from_environment, but keeps the curves' runs out of build/benches so
-    that their bench.log never mixes with a bench's own.
-    """
-    corner_file = CORNER_FOLDER / f"{corner}.spice"
-    if not corner_file.is_file():
-        raise SimulationError(f"no corner file for {corner!r}")
+    """A fresh run folder under build/curves/runs, so that the curves' bench.log never mixes
+    with a bench's own."""
     folder = DATA / "runs" / corner / name
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    corner_text = corner_file.read_text()
-    header = folder / "header.spice"
-    header.write_text(corner_text.replace("$PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk")))
-    netlist = folder / "cells.spice"
-    netlist.write_text(cell_includes(CORE))
-    vdd, temp = corner_conditions(corner_text)
-    return Context(folder, header, netlist, vdd, temp, corner)
+    return Context.from_environment(corner, name, CORE, folder)
 
 
 def runs(context_):

@@ -20,6 +20,7 @@ import skrf
 from scipy.optimize import OptimizeWarning, curve_fit
 
 from . import measure, trim
+from .bench import say
 from .bench import TARGET, held_codes
 from .filter import SWEEP, Filter, alters, fixture
 from .measure import MeasurementError
@@ -713,7 +714,6 @@ class Model:
         guess = low + (high - low) * (1 - below) / (above - below)
         points.append((guess, reference - self.gain(guess)[0]))
         points.sort()
-        levels = np.array([p[0] for p in points])
         compression = np.array([p[1] for p in points])
         index = int(np.nonzero(compression >= 1)[0][0])
         if index == 0:
@@ -761,10 +761,6 @@ def emf_amplitude(level):
     """
     power = 10 ** ((level - 30) / 10)
     return float(np.sqrt(8 * SOURCE_OHMS * power) / 2)
-
-
-def say(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 def bench(context):

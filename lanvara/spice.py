@@ -61,7 +61,9 @@ class Context:
         self.log = open(self.folder / "bench.log", "a")
 
     @classmethod
-    def from_environment(cls, corner=None, bench="bench", core=None):
+    def from_environment(cls, corner=None, bench="bench", core=None, folder=None):
+        """signoff's run folder and files, or for a hand run a folder of its own (by default
+        build/benches/CORNER/BENCH) with the corner's header and the cells."""
         if "SIGNOFF_DIR" in os.environ:
             return cls(os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
                        os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]),
@@ -69,7 +71,7 @@ class Context:
         corner_file = CORNER_FOLDER / f"{corner}.spice"
         if not corner or not corner_file.is_file():
             raise SimulationError(f"no signoff environment and no corner file for {corner!r}")
-        folder = ROOT / "build" / "benches" / corner / bench
+        folder = Path(folder) if folder else ROOT / "build" / "benches" / corner / bench
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         corner_text = corner_file.read_text()

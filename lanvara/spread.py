@@ -159,7 +159,7 @@ def main(argv=None):
     print(f"Band {setting.band}, vtune {setting.vtune:.4f} V, code {setting.code}: nominal Q "
           f"{nominal.q:.2f} at {nominal.f0 / 1e9:.4f} GHz on the schematic; {arguments.samples} "
           f"samples, seed {SEED}.\n")
-    print(f"| mismatch on | sigma/mean of Q | mean Q |\n|---|---|---|")
+    print("| mismatch on | sigma/mean of Q | mean Q |\n|---|---|---|")
     for name, (spread, mean) in results.items():
         print(f"| {name} | {spread:.3f} | {mean:.2f} |")
     return 0
