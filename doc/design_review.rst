@@ -64,8 +64,11 @@ or run that covers it. "signoff" means a bench of
    * - R6
      - Compression from the gyrator's own detuning at -46 dBm.
      - serious
-     - Degenerated pairs, gm Rs about 0.5. Not verified: the model is not built.
-     - p1db row, pending (model not built).
+     - Degenerated pairs, gm Rs about 0.5. The degeneration was later cut to an 8 ohm tie to win
+       Gm for the band, and the model built since puts P1dB at -47.4 dBm at tt, -49.1 at ss_cold
+       and -47.2 at ff_cold (CI run on cb9cc83), with the transistors 0.1 to 0.7 dB short at tt
+       and ff_cold (doc/notes/p1db-compression.md).
+     - signoff model (p1db), on signoff/pending.
    * - R7
      - Noise figure at ss_hot above 20 dB.
      - serious
@@ -124,8 +127,9 @@ or run that covers it. "signoff" means a bench of
      - serious
      - Only the senses drive the tails. The PMOS load current comes from the DAC's local
        diode through a four-unit mirror, so the load current and the DAC track. The spread
-       has not been recomputed with that mirror's mismatch; the error budget is not built.
-     - signoff mc_q20; error budget pending.
+       has not been recomputed with that mirror's mismatch. The error budget (lanvara/budget.py)
+       carries the 30 samples' spread at tt.
+     - signoff mc_q20; ``make budget``.
    * - C5
      - Printing only the extremes of the tuning range hides a gap at 2.402 or 2.480 GHz.
      - serious
@@ -293,9 +297,10 @@ or run that covers it. "signoff" means a bench of
        against 26 mV of room for negx's tail units at ss with fast passives.
      - lesser
      - The first sizing raised q20_spread to 0.105. XPg, its diode and the slice were made
-       long (38, 38 and 2.25 um2), which gives 0.060. Mismatch at the slow corners, where the
-       room is smallest, is not run and stands on the pending list.
-     - signoff mc_q20 (q20_spread); pending (vg_replica_mismatch).
+       long (38, 38 and 2.25 um2), which gives 0.060. At the slow corners the same bench gives
+       0.049 at ss_hot, and at ss_cold the held code oscillates in every sample, a drift of x
+       with temperature rather than mismatch (doc/spread.md, pending q_temperature_drift).
+     - signoff mc_q20 (q20_spread); ``signoff sim ... mc_q20`` at ss_hot and ss_cold.
    * - G9
      - XPg's own room at ss_cold and vg's supply sensitivity.
      - lesser
@@ -323,7 +328,7 @@ or run that covers it. "signoff" means a bench of
        100 mV a device and 150 mV a tail.
      - lesser
      - Recorded as a deviation. The binding check is startup_headroom above zero at every
-       corner. Mismatch at the slow corners is not run.
+       corner. Mismatch at the slow corners was run only for Q (doc/spread.md), not for headroom.
      - signoff startup (startup_headroom).
    * - G14
      - Area and current of the new devices.
@@ -447,9 +452,10 @@ or run that covers it. "signoff" means a bench of
      - The tune search took 7.3 of its 10 minutes at tt alone, so a loaded machine timed it
        out.
      - lesser
-     - Each time-out is at least twice the slowest time measured on the extracted core in the
-       signoff run on 593514a's design; tune went from 10 to 30 minutes, noise from 8 to 15.
-     - CI's run time.
+     - Each time-out is at least twice the slowest time measured on the extracted core, now the
+       slower of the CI runs on 4b3d7ab and cb9cc83 with 12 sign-off runs on 8 cores; tune is at
+       36 minutes.
+     - CI's run time; the comments beside each [[bench]] in signoff/lanvara.toml.
    * - T1
      - The y budget could not give the C2 span that the band plan needs.
      - serious

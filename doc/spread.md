@@ -44,7 +44,8 @@ the extracted core over its own 30 samples, gave 0.051 in the CI run on c341de8'
 
 The sign-off takes the 30 samples at tt only. The same row's bench was run at the two slow
 corners with the held typical codes, on the extracted core (`signoff sim signoff/lanvara.toml
-mc_q20 --corner ss_hot --samples 30` and the same at ss_cold, seed as in the sign-off):
+mc_q20 --corner ss_hot --samples 30` and the same at ss_cold, seed as in the sign-off, on
+c2ff5c9's design):
 
 | corner | Q at the held Q = 20 code | f0 | sigma/mean of Q |
 |---|---|---|---|
