@@ -11,14 +11,14 @@
 * against 0.62 V at tt while their diode XPd stays at its Vsg, so the pairs' current stays flat
 * and Gm falls 9 percent.
 *
-* Power at tt, 1.2 V, code 63, from the operating point (schematic, the design of c8166d1):
-*   gyrator pairs and senses    1.66 mA   1.99 mW
-*   negr at the top code        0.40 mA   0.48 mW
-*   gm_in, through the x loads  0.33 mA   0.40 mW
-*   out_buffer                  0.28 mA   0.34 mW
-*   negx                        0.08 mA   0.10 mW
-*   bias tree, references       0.22 mA   0.26 mW
-*   total                       2.97 mA   3.56 mW
+* Power at tt, 1.2 V, code 63, from the operating point (schematic, the design of this file; the
+* extracted core draws 3.45 mW, because its gm reference gives it less current):
+*   gyrator pairs and senses          1.62 mA   1.94 mW
+*   negr at the top code              0.50 mA   0.60 mW
+*   gm_in and negx, x loads' share    0.44 mA   0.52 mW
+*   out_buffer                        0.30 mA   0.36 mW
+*   bias tree, references             0.20 mA   0.24 mW
+*   total                             3.06 mA   3.67 mW
 * The pairs' own gm/gds of 12 to 17 sets Q0 near 3 (doc/notes/gyrator-q0-drain-conductance.md).
 
 * pair 1, gates coupled from x, drains on y
@@ -80,16 +80,19 @@ XRef7 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XRef8 vbp ibias vss vss sg13_lv_nmos w=3u l=3.75u
 XPd vbp vbp vdd vdd sg13_lv_pmos w=4u l=0.3u          ; 40 uA at the loads' density, 4 times the first cut's area for matching
 
-* gate level: a pair slice over 0.3 V, so the tails keep 0.26 to 0.31 V
-* XPg runs from its own low-density diode, because as a mirror of XPd it sat in triode under vg
-* at 1.08 V. Every device here is long, since vg sets all the tails at once and its error was
-* the largest term of the Q spread.
-XSg1 vgb ibias vss vss sg13_lv_nmos w=3u l=3.75u      ; DAC unit, 5 uA
-XSg2 vgb ibias vss vss sg13_lv_nmos w=3u l=3.75u
+* gate level: a strongly inverted NMOS over a drop, both on the tree's constant 10 uA
+* Fed from the reference, whose current rises 20 to 30 percent from -20 to 85 C and 6 to 14
+* percent with supply, vg rose 85 to 130 mV at 85 C and 1.32 V and left the pairs a few mV over
+* Vdsat (doc/notes/gate-level-hot-high-supply.md). On the tree it rises only 20 to 35 mV, about
+* what the tails' own Vdsat gains, so the tails keep 35 to 130 mV on the extracted core and the
+* pairs the rest. The tails must keep it: at the edge of saturation their drain conductance
+* closes an x-y common-mode loop that reached 180 degrees near 500 MHz at code 0 when hot.
+XSg1 vgb itree vss vss sg13_lv_nmos w=3u l=3.75u      ; tree unit, 5 uA
+XSg2 vgb itree vss vss sg13_lv_nmos w=3u l=3.75u
 XPgd vgb vgb vdd vdd sg13_lv_pmos w=64u l=1.2u ng=8  ; low overdrive, and 77 um2 for matching
 XPg vg vgb vdd vdd sg13_lv_pmos w=64u l=1.2u ng=8    ; 10 uA, wide for the lowest Vdsat under vg at ss_hot
-XMg vg vg rg vss sg13_lv_nmos w=1.5u l=1.5u          ; pair slice, long for matching
-XRg rg vss vss rppd w=0.5u l=52u                      ; 27.4 kohm. Its drop follows the reference and rppd, so at ss_hot 30 kohm left XPg 14 mV in triode
+XMg vg vg rg vss sg13_lv_nmos w=1.2u l=2u            ; strong inversion, where its Vgs at a fixed current barely moves with temperature
+XRg rg vss vss rppd w=0.5u l=35u                      ; 18 kohm, 0.18 V
 
 * gate level start-up
 * The core bias line takes 0.2 to 0.5 us to charge its mirror gates, and a vg that follows it

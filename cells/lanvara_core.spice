@@ -2,8 +2,8 @@
 .subckt lanvara_core vdd vss xp xn q0 q1 q2 q3 q4 q5 b0 b1 vtune ibias
 
 * The tree's 10 uA (ibias) starts the gm reference and feeds negx and the x loads' tree share.
-* The reference's output (iloc) feeds the local diode in negr, so the pairs, the DAC, the senses
-* and vg follow it.
+* The reference's output (iloc) feeds the local diode in negr, so the pairs, the DAC and the
+* senses follow it. The gyrator's gate level vg runs from the tree.
 XR vdd vss ibias iloc gm_ref
 XG vdd vss xp xn yp yn iloc ibias vg gyrator
 XN vdd vss yp yn q0 q1 q2 q3 q4 q5 iloc negr

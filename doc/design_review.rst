@@ -10,7 +10,9 @@ only the specification, the plan and the netlists (G1 to G15). L1 to L5 come fro
 extraction of the drawn core and were found by reading its netlist and the extracted runs,
 not by a reviewer. H1 to H11 come from a reading of the corners-and-mismatch revision and the
 drawn core, and T1 to T5 from one fresh reviewer of the plan's third revision, which answers
-H1 and H2. Runs named "scratch" below were
+H1 and H2. V1 records the gate level that rose at 85 C and 1.32 V, and V2 to V6 come from one
+fresh reviewer of its first fix, who read only the specification, the plan and the netlists.
+Runs named "scratch" below were
 made on copies of the decks and cells and are not part of CI.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
 or run that covers it. "signoff" means a bench of
@@ -228,13 +230,14 @@ or run that covers it. "signoff" means a bench of
    * - N3
      - With the loss cut by negx a 5 uA code step moves x by about 0.026.
      - lesser
-     - Not fixed: the DAC unit is 6 uA so that ff_cold reaches Q = 40; the held-code check
-       holds the Q = 20 code within half a step at tt.
+     - Not fixed: the DAC unit is 8 uA so that ff at 85 C and 1.32 V reaches Q = 40. At tt one
+       code moves x by 0.015 near Q = 20 (held search on the extracted core), and the held-code
+       check holds the Q = 20 code within half a step.
      - signoff held (held_q20_step); qtune.
    * - N4
      - Cutting the DAC from ff_cold leaves ss_hot short of x = 1.15.
      - lesser
-     - The DAC keeps 63 units of 6 uA (378 uA); power is held at tt by the power row.
+     - The DAC keeps 63 units of 8 uA (504 uA); power is held at tt by the power row.
      - signoff power, qtune (q_best at ss_hot).
    * - N5
      - negx's tail has little headroom on the negr's replica level.
@@ -467,8 +470,8 @@ or run that covers it. "signoff" means a bench of
    * - T2
      - The reference's offset moved every gyrator current while the DAC stayed on the tree.
      - serious
-     - The reference feeds the core's local diode, so the pairs, the DAC and vg follow it
-       together. Its current error is 0.74 percent sigma over 30 samples at tt; it is its own
+     - The reference feeds the core's local diode, so the pairs and the DAC follow it
+       together; vg runs from the tree (V1). Its current error is 0.74 percent sigma over 30 samples at tt; it is its own
        group in ``make spread``.
      - benches/blocks/gm_ref_mc.sp; signoff mc_q20 and mc_q40.
    * - T3
@@ -477,8 +480,8 @@ or run that covers it. "signoff" means a bench of
      - A ceiling and a floor against the tree's current hold the output within 0.825 to 1.14
        of tt at every corner and crossing. The x loads' share for gm_in and negx comes from a
        tree-fed PMOS (XPt), and negx's tail from the tree, so the reference sets pair 2 alone.
-       vg and the negr replica follow the reference, and their resistors were trimmed for
-       room at ss_hot.
+       The negr replica follows the reference; vg runs from the tree (V1). Their resistors
+       were trimmed for room at ss_hot.
      - ``make block BLOCK=gm_ref`` at the eight corners; ``make crossings``; signoff startup
        (headroom_mv).
    * - T4
@@ -494,3 +497,40 @@ or run that covers it. "signoff" means a bench of
        of Gm) and raising the coupling caps to 450 fF, not from current. The power table sits
        in cells/gyrator.spice (3.56 mW at tt, code 63). nf at ss_hot got no attempt of its own.
      - signoff power; signoff noise.
+   * - V1
+     - At 85 C vg rose up to 130 mV, leaving the pairs 6 to 56 mV and Q 6.3 to 26.5.
+     - serious
+     - vg from the tree's current; DAC unit 8 uA (doc/notes/gate-level-hot-high-supply.md).
+     - signoff qtune, the 85 C q_high rows.
+   * - V2
+     - A first fix let vg fall with temperature; at tt and ff at 85 C the tails left
+       saturation and x and y oscillated in common mode near 500 MHz at code 0.
+     - serious
+     - vg rises 20 to 35 mV from -20 to 85 C, so the tails keep 35 to 130 mV on the extracted
+       core at every corner and crossing run.
+     - signoff cm (common_mode_phase and its 85 C rows); ``make block BLOCK=core_cm``.
+   * - V3
+     - On the tree's current the drop follows rppd, so vg falls with fast passives while the
+       reference raises the pairs' current there.
+     - lesser
+     - The drop was cut from 0.27 to 0.18 V. At ss with fast passives the tails keep 34 mV and
+       negx's tail 4 mV on the extracted core; not fixed further.
+     - ``make crossings``; doc/crossings.md.
+   * - V4
+     - negx's tail units left saturation at ss with fast passives under the lower vg.
+     - lesser
+     - vg sits higher in the built fix; the separate negx level of the first fix was dropped.
+     - signoff startup (headroom_mv); doc/crossings.md.
+   * - V5
+     - A 0.6 um2 slice gave vg a 7.8 mV sigma and a tail margin that left saturation in 2 of
+       30 samples.
+     - lesser
+     - The slice is 1.2 um by 2 um (2.4 um2).
+     - signoff mc_q20 and mc_q40.
+   * - V6
+     - The start-up deck's 1 ns step can damp a 500 MHz common-mode oscillation that a 40 ps step
+       shows growing.
+     - lesser
+     - Not changed: the common-mode stability is judged by the AC bench cm, not by the
+       start-up run.
+     - signoff cm.

@@ -38,9 +38,19 @@ def figures(path):
     return values
 
 
-def corner_value(run, bench, name, corner):
+def run_name(corner, at=None):
+    """signoff's folder for a corner, with a row's supply and temperature appended."""
+    return corner + "".join(f"_{key}_{at[key]:g}" for key in sorted(at or {}))
+
+
+def conditions(at):
+    words = {"temp": "{:g} C", "vdd": "{:g} V"}
+    return ", ".join(words.get(key, key + " {:g}").format(at[key]) for key in sorted(at))
+
+
+def corner_value(run, bench, name, corner, at=None):
     """A row's figure at one corner, from the bench's printed figures; None if not run there."""
-    folder = run / "spec" / bench / corner
+    folder = run / "spec" / bench / run_name(corner, at)
     for log in ("command.log", "post.log", "run.log"):
         if (folder / log).is_file():
             values = figures(folder / log)
@@ -110,7 +120,7 @@ def table(run):
                 if spec.get("corners") and corner not in spec["corners"]:
                     cells.append("")
                     continue
-                value = corner_value(run, bench, name, corner)
+                value = corner_value(run, bench, name, corner, spec.get("at"))
                 cells.append("not built" if value is None else f"{value:.4g}")
                 if value is not None:
                     values.append(value)
@@ -120,7 +130,8 @@ def table(run):
             else:
                 status += "met" if all(met(spec, v) for v in values) else "missed"
         row = [spread[0], cells[0], spread[1]] + cells[1:]
-        lines.append(f"| {spec['name']} | {limit(spec)} | " + " | ".join(row) +
+        label = f"{spec['name']} ({conditions(spec['at'])})" if spec.get("at") else spec["name"]
+        lines.append(f"| {label} | {limit(spec)} | " + " | ".join(row) +
                      f" | {source(bench)} | {status} |")
     return "\n".join(lines)
 

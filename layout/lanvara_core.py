@@ -39,7 +39,7 @@ VARACTOR_FINGER = (0.8, 0.4)  # finger width and gate length
 VARACTOR_FINGERS = {"b0": 8, "tune": 12, "b1": 16}   # per side
 VARACTOR_FEED = 77
 UNIT = (3.0, 3.75)            # mirror unit of the shared diode
-DAC_UNIT = (3.6, 3.75)
+DAC_UNIT = (3.6, 2.8)
 
 # bias devices of the gyrator and negr: name, kind, (w, l, ng), (drain, gate, source)
 BIAS_PMOS = [
@@ -54,11 +54,11 @@ BIAS_PMOS = [
     ("XPr", (64, 0.5, 16), ("vbn", "rvbp", "vdd")),
 ]
 BIAS_NMOS = [
-    ("XMg", (1.5, 1.5, 1), ("vg", "vg", "rg")),
+    ("XMg", (1.2, 2, 1), ("vg", "vg", "rg")),
     ("XNk2", (0.5, 0.5, 1), ("k2", "k", "vss")),
     ("XMr", (1.1, 0.13, 1), ("vbn", "vbn", "rr")),
 ]
-BIAS_RES = [("XRg", 52, ("rg", "vss")), ("XRr", 22, ("rr", "vss"))]
+BIAS_RES = [("XRg", 35, ("rg", "vss")), ("XRr", 22, ("rr", "vss"))]
 
 # gm reference: name, (w, l, ng), (drain, gate, source)
 GM_LOOP = (4, 10)                                  # XN1 and the eight XN2 units
@@ -94,11 +94,11 @@ KICK_RIGHT = 64.0                                  # right end of XNpush and the
 # mirror array: drain net, units, unit size, gate. Legs on the tree's ibias sit in the outer rows,
 # legs on the gm reference's output (iloc) inside; each is placed in this order, nearest the diode first.
 MIRROR_UNITS = [
-    ("vbp", 8, UNIT, "iloc"), ("tail1", 5, UNIT, "iloc"), ("tail2", 5, UNIT, "iloc"), ("vgb", 2, UNIT, "iloc"),
+    ("vbp", 8, UNIT, "iloc"), ("tail1", 5, UNIT, "iloc"), ("tail2", 5, UNIT, "iloc"),
     ("l0", 1, DAC_UNIT, "iloc"), ("rvbp", 4, UNIT, "iloc"), ("l5", 32, DAC_UNIT, "iloc"),
     ("l4", 16, DAC_UNIT, "iloc"), ("l3", 8, DAC_UNIT, "iloc"), ("l2", 4, DAC_UNIT, "iloc"),
     ("l1", 2, DAC_UNIT, "iloc"), ("k", 1, UNIT, "iloc"), ("lg", 2, UNIT, "iloc"),
-    ("vbt", 4, UNIT, "ibias"), ("ntail", 16, UNIT, "ibias"), ("ibias", 2, UNIT, "ibias"),
+    ("vbt", 4, UNIT, "ibias"), ("ntail", 16, UNIT, "ibias"), ("vgb", 2, UNIT, "ibias"), ("ibias", 2, UNIT, "ibias"),
 ]
 DIODE_STRINGS = 6             # strings of three units at the array's centre
 

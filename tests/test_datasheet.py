@@ -57,3 +57,30 @@ def test_markers_needed(tmp_path):
     assert datasheet.main(["--run", str(run), "--into", str(document)]) == 0
     text = document.read_text()
     assert "stale table" not in text and "| f0_high |" in text and text.endswith("after\n")
+
+
+QTUNE = "q_min = 3\nq_high = {q_high}\nring_decay_db = 30\nf0_pull_pct = 0.5\nq_best = 300\n"
+
+
+def test_row_at_other_conditions_reads_its_own_runs(tmp_path):
+    run = run_folder(tmp_path)
+    for corner, value in (("tt", "45"), ("ff_cold", "6.3")):
+        folder = run / "spec" / "qtune" / f"{corner}_temp_85_vdd_1.32"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(QTUNE.format(q_high=value))
+    for corner in datasheet.CORNERS:
+        folder = run / "spec" / "qtune" / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(QTUNE.format(q_high=44))
+    text = datasheet.table(run)
+    row = line(text, "q_high_hot_high_supply (85 C, 1.32 V)")
+    assert "6.3" in row and "44" not in row and row.endswith("| missed |")
+    assert line(text, "q_high").endswith("| met |")
+
+
+def test_row_at_other_conditions_without_its_runs(tmp_path):
+    run = run_folder(tmp_path)
+    folder = run / "spec" / "qtune" / "ff_cold"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(QTUNE.format(q_high=44))
+    assert line(datasheet.table(run), "q_high_fast_hot_low_supply (85 C, 1.08 V)").endswith("| not built |")

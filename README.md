@@ -17,21 +17,22 @@ logic.
  inn --||-->       |     |    (gates AC-coupled,       |   \                                     |
                    |   negx    biased from vg)       negr (||cap_cmim)   varbank                 |
                    |   (fixed)                       q0..q5               b0 b1 vtune            |
-                   |  gm_ref --> local diode --> gyrator loads, negr DAC, senses, vg             |
+                   |  gm_ref --> local diode --> gyrator loads, negr DAC, senses                 |
                    +-------------------------------------------------------------------------------+
                          +--||--> out_buffer --> outp, outn --> passive mixer
  iref --> bias_tree --> ibias_gm, ibias_core, ibias_buf, vcm, vbuf
 ```
 
 The gyrator's pairs take their gates through 450 fF cap_cmim from the node that drives them
-and are biased from a gate level vg, a replica of a pair slice over about 0.27 V, so the
-drains no longer sit at a gate voltage and every device keeps its saturation margin at
-1.08 V. While the core's bias line comes up after power-on, a start-up switch holds vg high,
-because a vg that lags the bias leaves the tails in triode and lets x and y oscillate in
-common mode. The core is drawn with a wiring budget for every RF net (20 fF on each of x and
-y, 25 fF on each y, 6 fF on each gyrator gate node), which the schematic carries as kit wire
-loads. What is missing or missed is listed in `signoff/pending`, which CI prints. The datasheet is
-doc/datasheet.md.
+and are biased from a gate level vg, a strongly inverted NMOS over a 0.18 V drop, both fed
+from the bias tree's constant current, so the drains no longer sit at a gate voltage. vg rises
+only 20 to 35 mV from -20 to 85 C, about what the tails' Vdsat gains, so the tails stay in
+saturation and the pairs keep their room at 85 C and 1.32 V. While the core's bias line comes
+up after power-on, a start-up switch holds vg high, because a vg that lags the bias leaves the
+tails in triode and lets x and y oscillate in common mode. The core is drawn with a wiring
+budget for every RF net (20 fF on each of x and y, 25 fF on each y, 6 fF on each gyrator gate
+node), which the schematic carries as kit wire loads. What is missing or missed is listed in
+`signoff/pending`, which CI prints. The datasheet is doc/datasheet.md.
 
 ## Blocks
 
@@ -43,8 +44,8 @@ the whole-filter fixture that every bench uses.
 |---|---|---|
 | `gm_in` | vdd vss inp inn xp xn ibias vcm | NMOS pair (24 um, 0.3 um) with a tail of about 330 uA, inputs AC-coupled by 2.4 pF, drains on x |
 | `gm_ref` | vdd vss ibias iout | gm reference: a diode against eight degenerated copies over a 36 kohm rppd, so the core current follows rppd; a ceiling and a floor against the tree's current, and a start-up kick |
-| `gyrator` | vdd vss xp xn yp yn ibias itree vg | two NMOS pairs (24 um, 0.2 um, about 400 uA a device, sources tied by 8 ohm), gates coupled by 450 fF and biased through 40 kohm from vg, PMOS current-source loads (0.3 um), one common-mode sense for x and one for y (13 kohm, 10 fF feed-forward), each driving the tails of the pair whose drains it holds; the x loads' share for gm_in and negx fed from the tree (itree); the gate level replica and its start-up switch |
-| `negr` | vdd vss yp yn q0..q5 ibias | 14.5 um by 0.13 um cross-coupled pair with 14 um PMOS loads, drains to y through 0.51 pF, gates from the opposite y through 150 fF; 6-bit tail DAC, 6 uA LSB; the core's local diode (six strings of three units) |
+| `gyrator` | vdd vss xp xn yp yn ibias itree vg | two NMOS pairs (24 um, 0.2 um, about 400 uA a device, sources tied by 8 ohm), gates coupled by 450 fF and biased through 40 kohm from vg, PMOS current-source loads (0.3 um), one common-mode sense for x and one for y (13 kohm, 10 fF feed-forward), each driving the tails of the pair whose drains it holds; the x loads' share for gm_in and negx fed from the tree (itree); the tree-fed gate level vg and its start-up switch |
+| `negr` | vdd vss yp yn q0..q5 ibias | 14.5 um by 0.13 um cross-coupled pair with 14 um PMOS loads, drains to y through 0.51 pF, gates from the opposite y through 150 fF; 6-bit tail DAC, 8 uA LSB; the core's local diode (six strings of three units) |
 | `negx` | vss xp xn vg ibias | fixed cross-coupled pair on x (2.6 um by 0.2 um, 80 uA from the tree), gates from the opposite x through 55 fF, drains on x |
 | `varbank` | vss yp yn b0 b1 vtune | inversion-mode sg13_lv_nmos varactors on y: b0 one unit, b1 two, vtune 1.5 |
 | `lanvara_core` | vdd vss xp xn q0..q5 b0 b1 vtune ibias | gm_ref, gyrator, negr, negx and varbank, drawn by layout/lanvara_core.py; the schematic carries the wiring budget as kit wire loads |
@@ -72,6 +73,11 @@ These choices differ from the plan, each with its reason in doc/notes/ or doc/de
   (doc/notes/common-mode-feed-forward-caps.md).
 - Q0 is about 3, not 5 to 7 (doc/notes/gyrator-q0-drain-conductance.md).
 - negx was reviewed before it was sized (N1 to N6 in doc/design_review.rst).
+- The gate level vg runs from the tree's current, not the reference's as planned, because a vg
+  that followed the reference rose up to 130 mV at 85 C and 1.32 V and left the pairs without
+  room. The negr's DAC unit is 8 uA, not 5, so that the top code still reaches Q = 40 on fast
+  transistors at 85 C (doc/notes/gate-level-hot-high-supply.md, V1 to V6 in
+  doc/design_review.rst).
 - Every simulation runs with chgtol=1e-12 and rshunt=1e12 (doc/notes/startup-run-time.md,
   doc/notes/negr-diode-string-convergence.md).
 
@@ -84,7 +90,7 @@ build/gds/lanvara_core.gds), around x and y: each of x and y is a pair of straig
 pair's coupling caps sit above the pair with the gate node on the top plate, the negr and the
 bank sit over y, negx under x, and the mirror array and the gm reference stand apart below.
 doc/layout.md gives the floorplan and how each matched group is placed. The core is 121.15 um
-by 193.47 um, 23,439 um2, against 15,000 um2 aimed at (core_area, on the pending list). The
+by 192.42 um, 23,312 um2, against 15,000 um2 aimed at (core_area, on the pending list). The
 plot above comes from `make layout-png`.
 
 `make pex` prints each RF net's extracted wiring beside its budget, the varactor cells' own

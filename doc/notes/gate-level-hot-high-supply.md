@@ -1,0 +1,60 @@
+# Gate level that rose at 85 C and 1.32 V
+
+The top Q code missed Q = 40 at 85 C on fast transistors and on typical ones at 1.32 V. On the
+extracted core of cd4c5aa, `signoff sim signoff/lanvara.toml qtune` with `--at temp=85` gave
+q_high 6.3 at ff_cold with 1.32 V, 26.5 at tt with 1.32 V and 11.7 at ff_cold with 1.08 V,
+each at code 63. The rows q_high_hot_high_supply and q_high_fast_hot_low_supply hold these
+cases in signoff/lanvara.toml. No sign-off corner saw it, because fast transistors run only at
+-20 C there and the one hot corner is slow at 1.08 V.
+
+## Cause
+
+The gate level vg was a pair slice (1.5 um by 1.5 um) over 27 kohm, fed 10 uA copied from the
+gm reference. The reference raises its current 20 to 30 percent from -20 to 85 C, because it
+holds the pairs' gm, and the core's mirrors add 6 to 14 percent from 1.08 to 1.32 V. Both the
+drop and the slice's Vgs followed, so vg rose 85 to 130 mV. The pairs' own Vgs stays within
+25 mV over temperature at the reference's current, so their sources rose with vg, while x and
+y, a tail Vgs plus the sense shift, stayed put. The pairs' Vdsat also grows about 50 mV from
+-20 to 85 C. On the extracted core at code 63, band 3, vtune 0.3 V (scratch operating points):
+
+| case | vg | pair source | y | pair Vds - Vdsat | pair gm/gds |
+|---|---|---|---|---|---|
+| ff, 1.32 V, -20 C | 0.753 V | 0.223 V | 0.558 V | 160 mV | 14.9 |
+| ff, 1.32 V, 85 C | 0.865 V | 0.333 V | 0.566 V | 6 mV | 6.6 |
+| tt, 1.32 V, 85 C | 0.935 V | 0.354 V | 0.632 V | 56 mV | 8.8 |
+
+## Attempts
+
+Each was run on scratch copies of the cells or of the merged extracted netlist, with the trim
+search of `lanvara.bench qtune` at band and vtune for 2.44 GHz.
+
+1. vg forced by an ideal source in the extracted core, ff at 85 C and 1.32 V: the top code gave
+   Q 24.8 at 0.74 V, 32.0 at 0.72 V, 42.6 at 0.70 V and 56.1 at 0.68 V, against 6.3 as drawn.
+   Below about 0.74 V the tails leave saturation.
+2. The vg branch fed from the tree with a moderate-inversion slice (2 um by 0.4 um over
+   26.5 kohm), so that vg fell 45 mV from -20 to 85 C, and negx on a level 8 kohm above vg for
+   its tail's room. The three q_high cases passed (40.9, 43.6 and 45.8 in `signoff sim`
+   qtune), but the tails sat 20 to 54 mV under Vdsat when hot. `make block BLOCK=core_cm` and
+   the same deck on the extracted core then showed the x and y common-mode impedance at code 0
+   past 170 degrees near 500 MHz at ff and tt at 85 C and at ss with fast passives: with the
+   tails in triode their drain conductance closes a common-mode loop from x through pair 1's
+   gates to y and back through pair 2. No row measures it, so it was found only by that
+   bench. An ideal vg sweep put the edge near 0.74 V at ff, 85 C, both supplies, and 0.78 V at
+   tt, 85 C, 1.32 V.
+3. One more sense sink on each of x and y (a 0.2 V shift, y about 30 mV higher) gave Q 58.7
+   at ff, 85 C, 1.32 V with vg at 0.72 V, but the top of the band fell from 2.4249 to
+   2.3897 GHz at ss_cold and from 2.5721 to 2.557 GHz at tt, which loses reach_2402 at ss_cold.
+
+## Fix
+
+vg now runs from the tree's constant 10 uA through a strongly inverted slice (1.2 um by 2 um)
+over 18 kohm. At a fixed current that slice's Vgs moves little with temperature, so vg rises
+only 20 to 35 mV from -20 to 85 C, about what the tails' Vdsat gains, and every tail keeps 35 to
+130 mV on the extracted core at the sign-off corners and the crossings. The pairs then keep
+75 to 85 mV at ff, 85 C, which on its own leaves x near 0.85 at the top code, so the negr's DAC
+unit went from 6 to 8 uA (3.6 um by 2.8 um, 504 uA at the top code at tt) and its bias replica
+from 1.1 um to 0.8 um, so the DAC keeps its room at the higher current. The top code then
+reaches x of about 0.98 at ff, 85 C, 1.32 V, and at the other hot points the codes above 32 to 58
+oscillate. Power at tt, code 63 rose from 3.34 to about 3.45 mW (operating point).
+doc/crossings.md gives the Q search at the hot points and the common-mode phase at every
+corner.
