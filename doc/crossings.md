@@ -4,7 +4,7 @@ Beyond the four sign-off corners, the specification's ranges allow four crossing
 gm reference makes two of them its worst cases, since it ties the core's gm to rppd while the
 cap_cmim and the varactors follow the passive corner too. `make -j3 crossings` ran each
 block's shortest bench (schematic) and the whole filter's tune search on the extracted core
-at each crossing, on the design of commit c2ff5c9. The corner headers are in
+at each crossing, on the design of commit 58f2eb1. The corner headers are in
 `benches/corners/`.
 
 | crossing | MOS | supply, temperature | passives |
@@ -18,28 +18,50 @@ at each crossing, on the design of commit c2ff5c9. The corner headers are in
 
 | crossing | f0_min | f0_max | miss at 2.402 | miss at 2.480 | status |
 |---|---|---|---|---|---|
-| ff_hot_low | 1.920 GHz | 2.437 GHz | 1.1 MHz | 42.7 MHz | misses the top of the band |
-| ss_cold_high | 2.154 GHz | 2.738 GHz | 1.0 MHz | 2.0 MHz | met |
-| ss_fast_passives | 1.953 GHz | 2.455 GHz | 2.2 MHz | 25.5 MHz | misses the top of the band |
-| ff_slow_passives | 2.160 GHz | 2.777 GHz | 0.4 MHz | 0.2 MHz | met, after the secant steps below |
+| ff_hot_low | 1.968 GHz | 2.502 GHz | 0.7 MHz | 0.5 MHz | met |
+| ss_cold_high | 2.153 GHz | 2.737 GHz | 0.4 MHz | 0.0 MHz | met |
+| ss_fast_passives | 1.966 GHz | 2.472 GHz | 0.0 MHz | 8.5 MHz | misses the top of the band |
+| ff_slow_passives | 2.150 GHz | 2.763 GHz | 0.3 MHz | 0.1 MHz | met |
 
-The two hot crossings miss 2.480 GHz by less than ss_hot does (232 MHz in the CI run on
-c341de8), because their fast passives give the reference a lower rppd and the tank less
-capacitance. ss_hot, with slow passives, is the corner where the reference's tie to rppd and
-the capacitors' own spread add up. Both crossings stand on the pending list under
-crossing_band.
+ss_fast_passives misses 2.480 GHz by less than ss_hot does, because its fast passives give the
+reference a lower rppd and the tank less capacitance. ss_hot, with slow passives, is the corner
+where the reference's tie to rppd and the capacitors' own spread add up. The miss stands on
+the pending list under crossing_band. The trim search ends with up to two secant steps on
+vtune (lanvara/trim.py), because a straight line between two grid points where f0 bends once
+landed 5.1 MHz from 2.402 GHz at ff_slow_passives.
 
-At ff_slow_passives the first run landed 5.1 MHz from 2.402 GHz, against 5 MHz, with the
-range well past it. The trim's last vtune came from a straight line between two grid points
-where f0 bends (2.390 and 2.430 GHz at 0.275 and 0.330 V), so the trim search now ends with
-up to two secant steps to within 1 MHz (lanvara/trim.py). The tune search at ff_slow_passives
-was then run again alone (`python3 -m lanvara.bench tune --corner ff_slow_passives --core
-build/extracted/lanvara_core_merged.spice`, the recipe's own line); its figure is in the
-table below.
+## Q range at 85 C (qtune, extracted core)
 
-| crossing | miss at 2.402, first run | miss at 2.402, with the secant steps |
-|---|---|---|
-| ff_slow_passives | 5.1 MHz (2.480: 2.7 MHz) | 0.4 MHz (2.480: 0.2 MHz), 10.2 min |
+`signoff sim signoff/lanvara.toml qtune --corner C --at temp=85 --at vdd=V` ran the Q search
+at the hot points that the sign-off corners leave out, and at ff_cold itself, on the design of
+commit 58f2eb1 (gm_in, bias_tree and out_buffer as schematics). Each row is set to 2.44 GHz by
+its own band and vtune; q_high is the lowest code that gives Q of 40 or more with decaying
+ringing, and the last column the highest decaying code and its Q. The first three rows are
+project rows of signoff/lanvara.toml (q_low, q_high and q_high_decay at 85 C and 1.32 V on tt
+and ff_cold, q_high on ff_cold at 85 C and 1.08 V).
+
+| MOS, passives | supply, temperature | band, vtune at q_high | q_min | q_high (code) | decay | f0_pull | highest decaying code |
+|---|---|---|---|---|---|---|---|
+| ff, bcs | 1.32 V, 85 C | 2, 0.283 V | 2.64 | 40.0 (59) | 33.5 dB | 0.71 % | 63, Q 116 |
+| tt, typ | 1.32 V, 85 C | 2, 0.336 V | 3.14 | 41.4 (42) | 32.4 dB | 0.71 % | 47, Q 583 |
+| ff, bcs | 1.08 V, 85 C | 3, 0.328 V | 2.52 | 42.3 (53) | 31.7 dB | 1.01 % | 58, Q 560 |
+| tt, typ | 1.08 V, 85 C | 3, 1.08 V | 2.95 | 43.6 (38) | 30.7 dB | 1.18 % | 42, Q 880 |
+| ss, wcs | 1.32 V, 85 C | 3, 0.352 V | 3.52 | 41.4 (29) | 32.4 dB | 0.79 % | 33, Q 1211 |
+| ff, bcs (ff_cold) | 1.32 V, -20 C | 1, 0.156 V | 3.70 | 41.7 (47) | 32.2 dB | 0.16 % | 53, Q 371 |
+
+On typical transistors at 1.08 V and 85 C, 2.44 GHz is not reached: vtune runs to vdd in band 3
+and the search stops at 2.435 GHz, so that row is taken there. Fast transistors at 85 C and
+1.32 V are the weakest point, where the top code still decays, with x near 0.98. The gate level
+vg runs from the tree's current for this (doc/notes/gate-level-hot-high-supply.md).
+
+## Common mode
+
+The deck bench cm (signoff/lanvara.toml) judges the largest phase of the x and y common-mode
+impedance at codes 0 and 63 on the extracted core, at every sign-off corner and at the 85 C
+points of the rows above. `make block BLOCK=core_cm` runs the same on the schematic; at the
+crossings it gave 79 to 82 degrees at code 0 and 66 to 82 degrees at code 63 (table below).
+With the gyrator's tails at the edge of saturation, as in a rejected version of the gate level,
+the phase passed 170 degrees near 500 MHz at code 0 at 85 C.
 
 ## Blocks (schematic)
 
@@ -56,18 +78,18 @@ table below.
 | varbank, on-unit overdrive | 0.49 V | 0.31 V | 0.38 V | 0.42 V |
 | varbank, C ratio | 4.07 | 4.07 | 3.89 | 4.28 |
 | varbank, smallest band overlap | 20.2 fF | 18.8 fF | 18.1 fF | 21.0 fF |
-| negr_admittance, top code | -1.16 mS | -1.59 mS | -1.20 mS | -1.51 mS |
-| negr_admittance, smallest margin | 35 mV | 136 mV | 3 mV | 168 mV |
-| core_cm, largest phase, x / y | 81 / 78 deg | 82 / 80 deg | 82 / 79 deg | 81 / 80 deg |
+| negr_admittance, top code | -1.41 mS | -1.83 mS | -1.40 mS | -1.80 mS |
+| negr_admittance, DAC margin at the top code | 16 mV | 126 mV | -12 mV | 152 mV |
+| core_cm, largest phase at code 0, x / y | 81 / 79 deg | 82 / 80 deg | 81 / 79 deg | 81 / 79 deg |
 
 The gm reference stays inside its ceiling and floor at every crossing (0.86 to 1.14 of its tt
 output). Its long devices do not follow the short pairs exactly, so the pairs' gm at the
-reference's current is 0.96 to 1.00 of tt. At ss_fast_passives the negr's DAC units keep only
-3 mV over Vdsat at the top code in the negr's own bench. The top code serves only the stability
-bench and the stretch row, and the margin is on the pending list (crossing_negr_dac_room).
+reference's current is 0.96 to 1.00 of tt. At ss_fast_passives the negr's DAC units sit 12 mV
+under Vdsat at the top code in the negr's own bench, where the top code still gives -1.40 mS.
+The top code serves only the stability bench and the stretch row, and the margin is on the
+pending list (crossing_negr_dac_room).
 
 The gm_in bench picks its vcm from a table made for the four sign-off corners, so at
 ff_hot_low and ss_cold_high its margins describe the bench's vcm, not the bias tree's (0.578
 and 0.806 V, from the bias_tree bench). The varactor_cv bench ran at every crossing. Not run
-at the crossings: the noise, Q, start-up and mismatch benches, and the filter on the
-schematic.
+at the crossings: the noise, start-up and mismatch benches, and the filter on the schematic.

@@ -115,8 +115,8 @@ with the output's response read out:
 3. Q code. Raise the code until Q reaches the target, then set vtune again, because the code
    pulls f0 by up to 1.3 percent. Repeat until the code stays put.
 
-At tt the typical Q = 20 setting at 2.44 GHz is band 3, vtune 0.2286 V and code 39; Q = 40 is
-code 45. Codes from about 51 up take the resonator past the edge of oscillation at tt, and
+At tt the typical Q = 20 setting at 2.44 GHz is band 3, vtune 0.2320 V and code 31; Q = 40 is
+code 36. Codes from about 41 up take the resonator past the edge of oscillation at tt, and
 the top code oscillates at every corner, so the Q code must be limited to the highest code
 whose ringing decays (stab_decaying finds it at each corner).
 

@@ -50,11 +50,17 @@ search of `lanvara.bench qtune` at band and vtune for 2.44 GHz.
 vg now runs from the tree's constant 10 uA through a strongly inverted slice (1.2 um by 2 um)
 over 18 kohm. At a fixed current that slice's Vgs moves little with temperature, so vg rises
 only 20 to 35 mV from -20 to 85 C, about what the tails' Vdsat gains, and every tail keeps 35 to
-130 mV on the extracted core at the sign-off corners and the crossings. The pairs then keep
-75 to 85 mV at ff, 85 C, which on its own leaves x near 0.85 at the top code, so the negr's DAC
-unit went from 6 to 8 uA (3.6 um by 2.8 um, 504 uA at the top code at tt) and its bias replica
-from 1.1 um to 0.8 um, so the DAC keeps its room at the higher current. The top code then
-reaches x of about 0.98 at ff, 85 C, 1.32 V, and at the other hot points the codes above 32 to 58
-oscillate. Power at tt, code 63 rose from 3.34 to about 3.45 mW (operating point).
-doc/crossings.md gives the Q search at the hot points and the common-mode phase at every
-corner.
+130 mV on the extracted core at the sign-off corners and the crossings (scratch operating
+points at code 36, band 3). The pairs then keep 75 to 85 mV at ff, 85 C, which on its own
+leaves x near 0.85 at the top code, so the negr's DAC unit went from 6 to 8 uA (3.6 um by
+2.8 um, about 480 uA at the top code at tt). The top code then reaches x of about 0.98 at ff,
+85 C, 1.32 V, and at the other hot points the codes above 29 to 58 oscillate. On the extracted
+core of 58f2eb1, `signoff sim` qtune gave q_high 40.0 at ff with 1.32 V, 41.4 at tt with
+1.32 V and 42.3 at ff with 1.08 V, each with its ringing decaying by more than 31 dB.
+doc/crossings.md gives the Q search at every hot point and the common-mode phase, which the
+deck bench cm now judges at every corner and at the 85 C points. The DAC's room at the top code
+is smaller with 8 uA units, because the replica PMOS of the negr's gate bias has the core's
+least room at ss_hot and holds vbn down: 25 mV at ss_hot and 12 mV under Vdsat at
+ss_fast_passives in the negr's own bench. A narrower replica device gave the DAC 50 mV at
+ss_hot but left that PMOS 16 mV in triode in the start-up run at ss_hot, so it was not kept.
+Power at tt, code 63 rose from 3.34 to about 3.45 mW (operating point of the extracted filter).
