@@ -12,13 +12,13 @@
 * and Gm falls 9 percent.
 *
 * Power at tt, 1.2 V, code 63, from the operating point (schematic, the design of this file; the
-* extracted core draws 3.45 mW, because its gm reference gives it less current):
+* extracted core draws 3.52 mW, because its gm reference gives it less current):
 *   gyrator pairs and senses          1.62 mA   1.94 mW
-*   negr at the top code              0.50 mA   0.60 mW
+*   negr at the top code              0.54 mA   0.64 mW
 *   gm_in and negx, x loads' share    0.44 mA   0.52 mW
 *   out_buffer                        0.30 mA   0.36 mW
 *   bias tree, references             0.20 mA   0.24 mW
-*   total                             3.06 mA   3.67 mW
+*   total                             3.11 mA   3.73 mW
 * The pairs' own gm/gds of 12 to 17 sets Q0 near 3 (doc/notes/gyrator-q0-drain-conductance.md).
 
 * pair 1, gates coupled from x, drains on y

@@ -237,7 +237,7 @@ or run that covers it. "signoff" means a bench of
    * - N4
      - Cutting the DAC from ff_cold leaves ss_hot short of x = 1.15.
      - lesser
-     - The DAC keeps 63 units of 8 uA (504 uA); power is held at tt by the power row.
+     - The DAC keeps 63 units of 8 uA (535 uA at tt); power is held at tt by the power row.
      - signoff power, qtune (q_best at ss_hot).
    * - N5
      - negx's tail has little headroom on the negr's replica level.
@@ -495,7 +495,7 @@ or run that covers it. "signoff" means a bench of
      - serious
      - Gm over C came from capacitance and from cutting the degeneration to a tie (7 percent
        of Gm) and raising the coupling caps to 450 fF, not from current. The power table sits
-       in cells/gyrator.spice (3.56 mW at tt, code 63). nf at ss_hot got no attempt of its own.
+       in cells/gyrator.spice. nf at ss_hot got no attempt of its own.
      - signoff power; signoff noise.
    * - V1
      - At 85 C vg rose up to 130 mV, leaving the pairs 6 to 56 mV and Q 6.3 to 26.5.

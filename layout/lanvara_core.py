@@ -39,7 +39,7 @@ VARACTOR_FINGER = (0.8, 0.4)  # finger width and gate length
 VARACTOR_FINGERS = {"b0": 8, "tune": 12, "b1": 16}   # per side
 VARACTOR_FEED = 77
 UNIT = (3.0, 3.75)            # mirror unit of the shared diode
-DAC_UNIT = (3.6, 2.8)
+DAC_UNIT = (4.8, 3.75)
 
 # bias devices of the gyrator and negr: name, kind, (w, l, ng), (drain, gate, source)
 BIAS_PMOS = [
@@ -441,10 +441,10 @@ class Rows:
 
 # mirror array
 COLUMNS = 19
-PITCH_X, PITCH_Y = 4.8, 5.4
-TOP_ALIGN = 4.55
+PITCH_X, PITCH_Y = 4.8, 6.6
+TOP_ALIGN = 5.75
 GATE_Y = TOP_ALIGN + 0.18 + 0.17
-TRACKS = [1.3, 1.85, 2.4, 2.95, 3.5, 4.05]
+TRACKS = [1.3, 1.85, 2.4, 2.95, 3.5, 4.05, 4.6, 5.15]
 TRUNK_PITCH = 1.1
 DOWN = {"iloc", "ibias", "l0", "l1", "l2", "l3", "l4", "l5"}
 
@@ -1235,7 +1235,7 @@ def build():
         cv.vwire("Metal4", pad.x, pad.y - 0.3, ty + 0.15, 0.3)
         rows.exit("CH", net, pad.x)
     cv.label("Metal4", pads["ibias"].x, pads["ibias"].y + 0.3, "ibias")
-    cv.vwire("Metal2", array_x + 0.4, array_h - 6.0, rows.tracks[("CH", "vss")], 0.4)
+    cv.vwire("Metal2", array_x + 0.4, array_h - GATE_Y - 1.4, rows.tracks[("CH", "vss")], 0.4)
     rows.reach("CH", "vss", array_x + 0.4)
 
     # supplies and the negr tail from the gm reference's bands up past the array

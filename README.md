@@ -90,7 +90,7 @@ build/gds/lanvara_core.gds), around x and y: each of x and y is a pair of straig
 pair's coupling caps sit above the pair with the gate node on the top plate, the negr and the
 bank sit over y, negx under x, and the mirror array and the gm reference stand apart below.
 doc/layout.md gives the floorplan and how each matched group is placed. The core is 121.15 um
-by 192.42 um, 23,312 um2, against 15,000 um2 aimed at (core_area, on the pending list). The
+by 202.02 um, 24,475 um2, against 15,000 um2 aimed at (core_area, on the pending list). The
 plot above comes from `make layout-png`.
 
 `make pex` prints each RF net's extracted wiring beside its budget, the varactor cells' own

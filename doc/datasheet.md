@@ -98,8 +98,8 @@ Figures from the CI run on a fresh clone of 4b3d7ab (signoff run signoff/lanvara
 At ss_hot 2.44 GHz cannot be tuned in, so the Q rows, nf, func_corners and the model rows
 there are taken at the nearest setting (band 3, vtune at vdd, about 2.25 GHz), and at ss_cold
 the model rows at 2.425 GHz. The sampled rows take 30 mismatch samples at tt. Power is taken
-at tt with the top Q code. At the Q = 20 code the filter draws 2.65 mA at
-1.2 V (3.18 mW, operating point of the extracted filter at tt), which is within the 3.6 mW
+at tt with the top Q code. At the Q = 20 code the filter draws 2.66 mA at
+1.2 V (3.19 mW, the power bench's p_q20_mw on the extracted filter at tt), which is within the 3.6 mW
 row but not the 2 mW at Q = 20 that the specification's description names.
 
 ## Trim
@@ -115,8 +115,8 @@ with the output's response read out:
 3. Q code. Raise the code until Q reaches the target, then set vtune again, because the code
    pulls f0 by up to 1.3 percent. Repeat until the code stays put.
 
-At tt the typical Q = 20 setting at 2.44 GHz is band 3, vtune 0.2320 V and code 31; Q = 40 is
-code 36. Codes from about 41 up take the resonator past the edge of oscillation at tt, and
+At tt the typical Q = 20 setting at 2.44 GHz is band 3, vtune 0.2319 V and code 28; Q = 40 is
+code 32 (benches/held_codes.spice). Codes from about 37 up take the resonator past the edge of oscillation at tt, and
 the top code oscillates at every corner, so the Q code must be limited to the highest code
 whose ringing decays (stab_decaying finds it at each corner).
 

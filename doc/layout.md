@@ -67,4 +67,4 @@ Every net is over its budget, and most of the excess comes with the coupling cap
 
 A 17.2 um cap_cmim extracted by itself already carries 3.6 fF from its bottom plate and 2.3 fF from its top plate to the substrate, and 1.0 fF between the plates outside the MIM device. So each gate node starts with about 4.5 fF (top plate, tab and via stack) of its 6 fF budget, and each of x and y with about 4.6 fF a cap before any wire is drawn. The top plate sits wholly over the bottom plate, yet a Metal5 margin widened from 0.6 um to 2.6 um still left it 2.2 fF to the substrate, so that part comes from how Magic's rules treat the MIM stack and not from anything the drawing controls. It should be checked against another extractor before the gate budget is redrawn. The rest of a plate's share is coupling to the pair, tails and gate tracks below it. Coupling between the two bars of a side is small by comparison (xp to xn 3.1 fF, yp to yn 5.0 fF). Spreading the output band from 2.25 um to 3.75 um cut it by 0.3 and 0.8 fF but added as much to ground, and moving stage y's gate bias resistors 2 um inward took 0.2 fF off g1 and added 0.4 fF to x, so neither was kept.
 
-The core is 121.15 um by 192.42 um (23,312 um2, printed by `make layout` and checked as core_area by `signoff run signoff/core.toml`), against the 15,000 um2 aimed at. The gm reference, the coupling caps and the mirror array take most of it.
+The core is 121.15 um by 202.02 um (24,475 um2, printed by `make layout` and checked as core_area by `signoff run signoff/core.toml`), against the 15,000 um2 aimed at. The gm reference, the coupling caps and the mirror array take most of it.
