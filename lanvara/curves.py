@@ -26,7 +26,6 @@ MODEL_NETLIST = "Verilog-A model"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TITLE_KEYS = ("corner", "netlist", "setting")
 
-RESPONSE_CODES = (0, 20, 30, 39, 45)
 RESPONSE_SWEEP = "ac lin 801 1.5e9 3.5e9"
 VTUNE_POINTS = 7
 KNEE_VTUNE = np.arange(0.05, 0.6, 0.05)
@@ -258,10 +257,21 @@ def base_meta(context_, setting_text):
             "temperature_c": f"{context_.temp:g}", "vdd_v": f"{context_.vdd:g}"}
 
 
+def response_codes(values=None):
+    """Code 0, half the Q = 20 code, the held Q = 20 and Q = 40 codes and the highest decaying
+    code of benches/held_codes.spice, so that every curve is a setting that does not oscillate."""
+    values = held_codes() if values is None else values
+    missing = {"q20_code", "q40_code", "best_code"} - set(values)
+    if missing:
+        raise MeasurementError(f"benches/held_codes.spice: no {', '.join(sorted(missing))}")
+    q20 = int(values["q20_code"])
+    return sorted({0, q20 // 2, q20, int(values["q40_code"]), int(values["best_code"])})
+
+
 def response_curve(corner, held, data):
     context_ = context(corner, "response")
     filter_ = Filter(context_)
-    settings = [trim.Setting(held.band, held.vtune, code) for code in RESPONSE_CODES]
+    settings = [trim.Setting(held.band, held.vtune, code) for code in response_codes()]
     responses = filter_._ac(settings, [RESPONSE_SWEEP] * len(settings))
     meta = base_meta(context_, f"band {held.band}, vtune {held.vtune:.4f} V")
     rows = []

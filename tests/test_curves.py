@@ -166,3 +166,13 @@ def test_compression_not_reached(tmp_path):
     table.write_text("pin_dbm vout_mv\n" + "".join(f"{p} {10 ** ((p + 80) / 20):.6g}\n" for p in pin))
     _, p1db = curves.draw_compression(table, tmp_path, GIVEN)
     assert p1db is None
+
+
+def test_response_codes_stay_at_or_below_the_highest_decaying_code():
+    values = {"q20_band": 3.0, "q20_vtune": 0.2319, "q20_code": 28.0, "q40_code": 32.0, "best_code": 36.0}
+    assert curves.response_codes(values) == [0, 14, 28, 32, 36]
+
+
+def test_response_codes_need_every_held_code():
+    with pytest.raises(curves.MeasurementError, match="best_code"):
+        curves.response_codes({"q20_band": 3.0, "q20_vtune": 0.2319, "q20_code": 28.0, "q40_code": 32.0})

@@ -151,7 +151,7 @@ of `make budget-runs`, made on the same circuit.
 
 ## Curves
 
-All at tt on the extracted core of the drawing unchanged since c341de8, made by `python3 -m lanvara.curves plots` (the recipe of `make curves`) on c2ff5c9's design; the compression curve is the model's.
+All at tt on the extracted core of 662fb39, made by `make curves` (`python3 -m lanvara.curves plots`); the compression curve is the model's.
 
 ![response at several Q codes](response_tt.png)
 

@@ -3,41 +3,41 @@
 The kit's MOS mismatch is turned on in one group of devices at a time and off (mm_ok=0)
 everywhere else, with passives at their typical values, over 30 samples (seed 11) at tt. Made
 by `make spread` (lanvara/spread.py) on the schematic with the wiring budget loaded, on the
-design of commit 58f2eb1. The held Q = 20 code comes from the extracted core, where it gives
-Q = 20 at 2.44 GHz, but on the schematic the same band 3, vtune 0.2320 V and code 31 gives a
+design of commit 662fb39. The held Q = 20 code comes from the extracted core, where it gives
+Q = 20 at 2.44 GHz, but on the schematic the same band 3, vtune 0.2319 V and code 28 gives a
 much higher Q, which would scale every term. The run therefore searches its own code first, at
-the held band and vtune with mismatch off: code 24, nominal Q 19.92 at 2.623 GHz.
+the held band and vtune with mismatch off: code 22, nominal Q 21.38 at 2.623 GHz.
 
 | mismatch on | sigma/mean of Q | mean Q |
 |---|---|---|
-| load reference diode | 0.017 | 19.95 |
-| load reference units | 0.006 | 19.90 |
-| PMOS loads | 0.008 | 19.91 |
-| x loads' tree share | 0.012 | 19.93 |
-| gm reference | 0.013 | 19.94 |
-| gyrator pairs | 0.017 | 20.01 |
-| gyrator tails | 0.002 | 19.93 |
-| sense sinks | 0.002 | 19.92 |
-| gate level replica | 0.020 | 19.92 |
-| gate level start-up | 0.000 | 19.92 |
-| core local diode | 0.007 | 19.94 |
-| DAC units and switches | 0.008 | 19.92 |
-| negr pair, loads, replica | 0.011 | 19.93 |
-| varactors | 0.002 | 19.94 |
-| negx | 0.008 | 19.88 |
-| bias tree | 0.009 | 19.95 |
-| input pair | 0.010 | 19.94 |
-| buffer | 0.001 | 19.92 |
-| every device | 0.052 | 19.92 |
+| load reference diode | 0.019 | 21.42 |
+| load reference units | 0.007 | 21.36 |
+| PMOS loads | 0.008 | 21.38 |
+| x loads' tree share | 0.013 | 21.40 |
+| gm reference | 0.013 | 21.41 |
+| gyrator pairs | 0.018 | 21.49 |
+| gyrator tails | 0.003 | 21.40 |
+| sense sinks | 0.003 | 21.39 |
+| gate level replica | 0.022 | 21.39 |
+| gate level start-up | 0.000 | 21.38 |
+| core local diode | 0.007 | 21.41 |
+| DAC units and switches | 0.006 | 21.39 |
+| negr pair, loads, replica | 0.011 | 21.40 |
+| varactors | 0.002 | 21.41 |
+| negx | 0.008 | 21.33 |
+| bias tree | 0.009 | 21.42 |
+| input pair | 0.010 | 21.41 |
+| buffer | 0.001 | 21.39 |
+| every device | 0.057 | 21.40 |
 
 The largest term is still the gate level (vg), which sets every gyrator and negx tail at once
 and moves the pairs' Vds and with it their output conductance, although its slice now has more
-room and area (0.020, against 0.028 for the reference-fed gate level of c2ff5c9). Next come the
+room and area (0.022, against 0.028 for the reference-fed gate level of c2ff5c9). Next come the
 load reference diode and the gyrator pairs themselves. The gm reference, which sets the core's
 current, gives 0.013. Its own current error is 0.87 percent sigma in its block bench
 (benches/blocks/gm_ref_mc.sp, doc/notes/gm-reference.md). The start-up switch adds nothing,
-because it is off once the bias is up. The sum in quadrature of the groups is 0.043, against
-0.052 with every device on. The sign-off row q20_spread, with the kit's whole mismatch model on
+because it is off once the bias is up. The sum in quadrature of the groups is 0.046, against
+0.057 with every device on. The sign-off row q20_spread, with the kit's whole mismatch model on
 the extracted core over its own 30 samples, is judged in CI.
 
 ## The slow corners

@@ -51,16 +51,34 @@ vg now runs from the tree's constant 10 uA through a strongly inverted slice (1.
 over 18 kohm. At a fixed current that slice's Vgs moves little with temperature, so vg rises
 only 20 to 35 mV from -20 to 85 C, about what the tails' Vdsat gains, and every tail keeps 35 to
 130 mV on the extracted core at the sign-off corners and the crossings (scratch operating
-points at code 36, band 3). The pairs then keep 75 to 85 mV at ff, 85 C, which on its own
-leaves x near 0.85 at the top code, so the negr's DAC unit went from 6 to 8 uA (3.6 um by
-2.8 um, about 480 uA at the top code at tt). The top code then reaches x of about 0.98 at ff,
-85 C, 1.32 V, and at the other hot points the codes above 29 to 58 oscillate. On the extracted
-core of 58f2eb1, `signoff sim` qtune gave q_high 40.0 at ff with 1.32 V, 41.4 at tt with
-1.32 V and 42.3 at ff with 1.08 V, each with its ringing decaying by more than 31 dB.
-doc/crossings.md gives the Q search at every hot point and the common-mode phase, which the
-deck bench cm now judges at every corner and at the 85 C points. The DAC's room at the top code
-is smaller with 8 uA units, because the replica PMOS of the negr's gate bias has the core's
-least room at ss_hot and holds vbn down: 25 mV at ss_hot and 12 mV under Vdsat at
-ss_fast_passives in the negr's own bench. A narrower replica device gave the DAC 50 mV at
-ss_hot but left that PMOS 16 mV in triode in the start-up run at ss_hot, so it was not kept.
-Power at tt, code 63 rose from 3.34 to about 3.45 mW (operating point of the extracted filter).
+points at code 36, band 3, on 58f2eb1). The pairs then keep 75 to 85 mV at ff, 85 C, which on
+its own leaves x near 0.85 at the top code, so the negr's DAC unit went from 6 to 8 uA. On the
+extracted core of 58f2eb1, with 3.6 um by 2.8 um units, `signoff sim` qtune gave q_high 40.0 at
+ff with 1.32 V, 41.4 at tt with 1.32 V and 42.3 at ff with 1.08 V, each with its ringing
+decaying by more than 31 dB. The deck bench cm now judges the common-mode phase at every corner
+and at the 85 C points. A narrower replica device (XMr 0.8 um) gave the DAC more room at the
+top code at ss_hot but left the replica's PMOS 16 mV in triode in the start-up run at ss_hot,
+so it was not kept.
+
+## Start-up ripple with the shorter units
+
+The CI run on 81ee310 (the design of 58f2eb1) failed startup_cm_ripple at ss_cold: 27.0 mV
+against at most 20, where it had been 18.2 mV. In that start-up run the x and y common mode
+stepped about 150 mV in 20 ns near 0.28 us, when the gm reference's output (iloc) came up. The
+2.8 um units had taken about 240 um2 of gate off iloc, which the local diode and the DAC units
+share, so iloc rose faster. Scratch runs with 1 pF and 3 pF added on iloc gave 16.8 and
+8.0 mV, so the ripple follows iloc's rise.
+
+The units are now 4.8 um by 3.75 um, 1.6 diode units at the diode's own length (18 um2 each,
+about 1130 um2 in all on iloc). On the extracted core of 662fb39 `signoff sim` startup gave
+cm_ripple 17.5 mV at ss_cold (4.2 to 4.7 mV at tt, ss_hot and ff_cold) and headroom 15.0 mV at
+ss_hot. At the diode's length a unit copies the diode more closely than the 2.8 um one did, so
+the top code draws 535 uA at tt in the negr_admittance block bench, where the 2.8 um units drew
+472 uA at ss_hot against 524 now. That gives the Q search more range: q_high 47.8 (code 56) at
+ff with 1.32 V, 45.2 (code 39) at tt with 1.32 V and 49.1 (code 50) at ff with 1.08 V, with
+the ringing decaying by 27 to 30 dB (doc/crossings.md). It costs power, 3.52 mW at tt and the
+top code (`signoff sim` power) against the row's 3.6 mW, and the DAC's room at the top code in
+the negr's own bench: 5 mV at ss_hot (25 mV with the 2.8 um units) and 30 mV under Vdsat at
+ss_fast_passives (12 mV before), which stands on the pending list (crossing_negr_dac_room).
+The mirror array's rows grew from 5.4 to 6.6 um of pitch, and the core from 23,312 to
+24,475 um2.

@@ -38,6 +38,7 @@ the pair, a drain load and a top-bit unit at code 63): 117 mV at tt, 44 mV at ss
 at ss_hot and 153 mV at ff_cold.
 
 ## Committed sizes
-The DAC units are now 3.6 um by 3.75 um (6 uA, 13.5 um2), and the gyrator's and negx's units
+The DAC units were then 3.6 um by 3.75 um (6 uA, 13.5 um2; they are 8 uA units of 4.8 um by
+3.75 um since doc/notes/gate-level-hot-high-supply.md), and the gyrator's and negx's units
 stay at 3 um by 3.75 um (5 uA). With mismatch in the core's local diode alone, the Q spread at
 the held Q = 20 code is 0.004, and with the DAC units and switches alone 0.006 (doc/spread.md).
