@@ -30,17 +30,17 @@ read. The varactors stay at the vtune of the fit, which is the Q = 20 setting of
 
 | parameter | meaning | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| c1, g1 | x capacitance and loss, negx apart | 137.0 fF, 0.606 mS | 138.9 fF, 0.541 mS | 140.5 fF, 0.631 mS | 135.4 fF, 0.646 mS |
-| gx, vlimx | negx | 0.345 mS, 151 mV | 0.364 mS, 136 mV | 0.311 mS, 165 mV | 0.374 mS, 143 mV |
-| c2, g2 | y at band 3, code 0 | 285.9 fF, 0.564 mS | 257.8 fF, 0.435 mS | 259.0 fF, 0.538 mS | 263.7 fF, 0.610 mS |
-| cb0, cb1 | band units on y | 34.6, 70.0 fF | 34.2, 67.4 fF | 33.5, 66.1 fF | 37.3, 73.9 fF |
-| gm1, vlim1 | pair 1, x onto y | 3.386 mS, 144 mV | 3.256 mS, 123 mV | 3.054 mS, 159 mV | 3.816 mS, 139 mV |
-| gm2, vlim2 | pair 2, y onto x | 3.467 mS, 146 mV | 3.291 mS, 124 mV | 3.040 mS, 158 mV | 3.995 mS, 143 mV |
-| gn_ref, cn_ref at code_ref | negr at the fitted code | 1.005 mS, -7.7 fF at 39 | 0.691 mS, -3.6 fF at 21 | 0.980 mS, -8.0 fF at 36 | 1.206 mS, -11.1 fF at 49 |
-| gn_power, cn_power, vlimn | negr law and limit | 0.690, 0.835, 109 mV | 0.693, 1.009, 76 mV | 0.712, 0.921, 109 mV | 0.663, 0.807, 116 mV |
-| vx0, ixp | x operating point, DC current into the core | 0.601 V, -165.7 uA | 0.657 V, -152.8 uA | 0.653 V, -162.3 uA | 0.564 V, -170.9 uA |
+| c1, g1 | x capacitance and loss, negx apart | 137.0 fF, 0.607 mS | 139.1 fF, 0.546 mS | 140.2 fF, 0.614 mS | 135.6 fF, 0.651 mS |
+| gx, vlimx | negx | 0.345 mS, 151 mV | 0.365 mS, 136 mV | 0.310 mS, 164 mV | 0.374 mS, 144 mV |
+| c2, g2 | y at band 3, code 0 | 285.3 fF, 0.568 mS | 257.9 fF, 0.439 mS | 258.8 fF, 0.523 mS | 300.5 fF, 0.614 mS |
+| cb0, cb1 | band units on y | 34.1, 69.3 fF | 34.2, 67.4 fF | 33.5, 66.1 fF | 36.7, 74.1 fF |
+| gm1, vlim1 | pair 1, x onto y | 3.385 mS, 144 mV | 3.255 mS, 123 mV | 3.061 mS, 159 mV | 3.813 mS, 139 mV |
+| gm2, vlim2 | pair 2, y onto x | 3.466 mS, 146 mV | 3.289 mS, 124 mV | 3.048 mS, 158 mV | 3.991 mS, 143 mV |
+| gn_ref, cn_ref at code_ref | negr at the fitted code | 1.011 mS, -7.9 fF at 28 | 0.700 mS, -3.7 fF at 15 | 0.959 mS, -7.6 fF at 25 | 1.235 mS, -11.4 fF at 36 |
+| gn_power, cn_power, vlimn | negr law and limit | 0.688, 0.881, 109 mV | 0.673, 0.993, 76 mV | 0.682, 0.918, 107 mV | 0.666, 0.845, 117 mV |
+| vx0, ixp | x operating point, DC current into the core | 0.601 V, -165.7 uA | 0.656 V, -152.8 uA | 0.655 V, -162.3 uA | 0.563 V, -170.9 uA |
 
-The folded g2 falls as band units switch on (gb0 and gb1 of about -6 and -12 uS), because the
+The folded g2 falls as band units switch on (gb0 and gb1 of about -5 and -11 uS at tt), because the
 loop's lag is rotated into a larger C2.
 
 ## Fit
@@ -84,32 +84,36 @@ P1dB, and bench.log gives the IM3 slope up to 10 dB below P1dB.
 
 ## Results
 
-Hand runs on the merged extracted core of this design (`signoff sim` of the bench at tt printed the
-same three figures, and so did the CI runs on 098df8d and 4b3d7ab at every corner):
+From the model bench of the CI run on a fresh clone of 3795e97 (merged extracted core; the
+parameters above come from the same run's bench.log at each corner):
 
 | corner | setting (band, vtune, code) | filter f0, Q | model f0, Q | f0_err_pct | p1db_dbm | iip3_dbm |
 |---|---|---|---|---|---|---|
-| tt | 3, 0.2286 V, 39 (held) | 2.4368 GHz, 20.81 | 2.4330 GHz, 20.51 | 0.16 | -47.39 | -42.70 |
-| ss_cold | 3, 1.08 V, 21 (own) | 2.4249 GHz, 20.45 | 2.4216 GHz, 20.05 | 0.14 | -49.08 | -44.21 |
-| ss_hot | 3, 1.08 V, 36 (own, nearest to 2.44 GHz) | 2.2481 GHz, 19.08 | 2.2449 GHz, 18.42 | 0.14 | -45.20 | -40.15 |
-| ff_cold | 0, 0.2912 V, 49 (own) | 2.4409 GHz, 19.58 | 2.4388 GHz, 19.05 | 0.09 | -47.19 | -42.96 |
+| tt | 3, 0.2319 V, 28 (held) | 2.4398 GHz, 21.20 | 2.4360 GHz, 20.64 | 0.16 | -47.47 | -42.85 |
+| ss_cold | 3, 1.08 V, 15 (own) | 2.4221 GHz, 20.57 | 2.4176 GHz, 20.18 | 0.19 | -49.19 | -44.45 |
+| ss_hot | 3, 1.08 V, 25 (own, nearest to 2.44 GHz) | 2.2566 GHz, 20.74 | 2.2529 GHz, 20.19 | 0.16 | -46.40 | -41.23 |
+| ff_cold | 1, 0.1569 V, 36 (own) | 2.4399 GHz, 20.25 | 2.4359 GHz, 19.78 | 0.17 | -47.71 | -43.39 |
 
 At ss_hot and ss_cold 2.44 GHz cannot be tuned in, so the figures there come from the trim
-search's nearest setting. The model's response follows the filter's within 0.43 dB from 2.2 to
-2.7 GHz at tt and ff_cold, and its Q is within 4 percent at every corner. Below 1.5 GHz it reads
-up to 1 dB high, because g and C are fitted near f0 only. Over the codes at tt it gives Q 3.56
-at code 0, 20.5 at code 39 and 64 at code 47 against the filter's 3.53, 20.8 and 66.9.
+search's nearest setting. The model's Q is within 3 percent of the filter's at every corner.
+Over the codes at tt (`make model-codes CORNER=tt` against the q_code curve of `make curves`,
+both on 662fb39) it gives Q 3.54 at code 0, 20.6 at code 28 and 39.9 at code 32 against the
+filter's 3.52, 21.2 and 42.2. On the design of 4b3d7ab, not compared since, its response
+followed the filter's within 0.43 dB from 2.2 to 2.7 GHz at tt and ff_cold and read up to 1 dB
+high below 1.5 GHz, because g and C are fitted near f0 only.
 
-At tt's model P1dB the compression splits as 0.60 dB from the gyrator's pairs, 0.45 dB from
-the negr and 0.23 dB from negx, when each limits alone, and gm_in and out_buffer add 0.02 dB.
-At ss_cold the Q = 20 code is 21, so the negr's tail is smallest and its limit lowest.
+On the design of 4b3d7ab (scratch model runs), at tt's model P1dB the compression split as
+0.60 dB from the gyrator's pairs, 0.45 dB from the negr and 0.23 dB from negx, when each
+limited alone, and gm_in and out_buffer added 0.02 dB. At ss_cold the Q = 20 code is 15, so
+the negr's tail is smallest and its limit lowest.
 
 ## Limits of the model
 
-- The tanh shapes come from DC sweeps. Single tones through the extracted filter itself
-  (5 ps transients) put its P1dB near -46.1 dBm at tt (0.67 dB at -48.1 dBm, 1.07 dB at
-  -46.0 dBm) and near -46.7 dBm at ff_cold (0.88 dB at -47.2 dBm, 1.42 dB at -45.0 dBm), so the
-  model reads 0.5 to 1.3 dB low.
+- The tanh shapes come from DC sweeps. On the design of 4b3d7ab, single tones through the
+  extracted filter itself (5 ps transients) put its P1dB near -46.1 dBm at tt (0.67 dB at
+  -48.1 dBm, 1.07 dB at -46.0 dBm) and near -46.7 dBm at ff_cold (0.88 dB at -47.2 dBm,
+  1.42 dB at -45.0 dBm), where the model read -47.4 and -47.2 dBm, 0.5 to 1.3 dB low. Those
+  tones were not run again on this design.
 - The varactors are linear. Their C-V curve is steep at the held vtune, and the swing on y
   (about 20 mV a side at P1dB) moves their capacitance in the filter but not in the model.
 - vtune is not followed, and the negr's vlimn is fitted at the setting's code only, although
