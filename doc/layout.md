@@ -39,7 +39,7 @@ Each stage is one plan of bands and rows. Stage y reads bottom up as tails, gate
 | gm reference mirror | XP1, XP2 and the two outputs in halves, CABCCBAC |
 | varactors | one rfnmos a group and side, yn cells left and yp cells right of the centre |
 
-A leg is added to the mirror array by adding its line to `MIRROR_UNITS`, with its unit size and its gate (ibias or iloc). A row holds at most six legs, one drain track each; the script stops if a row needs more.
+A leg is added to the mirror array by adding its line to `MIRROR_UNITS`, with its unit size and its gate (ibias or iloc). A row holds at most eight legs, one drain track each; the script stops if a row needs more.
 
 ## Wiring and area
 
