@@ -12,7 +12,8 @@
 * and Gm falls 9 percent.
 *
 * Power at tt, 1.2 V, code 63, from the operating point (schematic, the design of this file; the
-* extracted core draws 3.52 mW, because its gm reference gives it less current):
+* extracted core draws 3.52 mW in signoff sim power on 662fb39, because its gm reference gives
+* it less current):
 *   gyrator pairs and senses          1.62 mA   1.94 mW
 *   negr at the top code              0.54 mA   0.64 mW
 *   gm_in and negx, x loads' share    0.44 mA   0.52 mW

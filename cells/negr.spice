@@ -70,8 +70,8 @@ XRr rr vss vss rppd w=0.5u l=22u                     ; 11.5 kohm, 0.23 V at 20 u
 * tail DAC, one leg a bit, 8 uA units switched in the drain
 * With 6 uA the top code left x near 0.85 on fast transistors at 85 C and 1.32 V. The units'
 * 1130 um2 of gate on ibias also pace the local diode's rise at start-up: with 10 um2 units
-* the x and y common mode stepped 27 mV at ss_cold when the gm reference came up.
-XU0_0 l0 ibias vss vss sg13_lv_nmos w=4.8u l=3.75u   ; 1.6 diode units at the diode's L, 8 uA at 18 um2, 535 uA at the top code at tt
+* the x and y start-up common-mode ripple reached 27 mV at ss_cold, when the gm reference came up.
+XU0_0 l0 ibias vss vss sg13_lv_nmos w=4.8u l=3.75u   ; 1.6 diode units at the diode's L, 18 um2; 8.5 uA each at tt, 535 uA at the top code (block bench)
 XK0 tail q0 l0 vss sg13_lv_nmos w=1u l=0.13u             ; 1 um a unit, 5 to 8 mV drop
 XU1_0 l1 ibias vss vss sg13_lv_nmos w=4.8u l=3.75u
 XU1_1 l1 ibias vss vss sg13_lv_nmos w=4.8u l=3.75u
