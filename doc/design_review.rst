@@ -12,6 +12,7 @@ not by a reviewer. H1 to H11 come from a reading of the corners-and-mismatch rev
 drawn core, and T1 to T5 from one fresh reviewer of the plan's third revision, which answers
 H1 and H2. V1 records the gate level that rose at 85 C and 1.32 V, and V2 to V6 come from one
 fresh reviewer of its first fix, who read only the specification, the plan and the netlists.
+D1 comes from reading the kit's MOS model against the merged extracted netlist.
 Runs named "scratch" below were
 made on copies of the decks and cells and are not part of CI.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
@@ -534,3 +535,9 @@ or run that covers it. "signoff" means a bench of
      - Not changed: the common-mode stability is judged by the AC bench cm, not by the
        start-up run.
      - signoff cm.
+   * - D1
+     - The documents gave the merged extracted netlist as a speed-up only; merging also counts
+       the kit's gate fringe once a device, so Magic's unmerged netlist simulates a lower f0.
+     - lesser
+     - pex.py, lanvara.toml, README and datasheet say so; merging matches the schematic.
+     - doc/notes/extraction-parasitics.md (held at tt, merged and unmerged).

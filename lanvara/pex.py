@@ -4,7 +4,9 @@ and the wiring capacitance of the core's RF nets beside their budgets.
 Magic writes one device a finger. Fingers with the same nets, model, length and width are
 merged into one device of their summed width, with ng set to their count and the junction
 areas and perimeters summed on the net they belong to. RF devices (rfmode=1) are kept finger
-by finger, as signoff simulates them. Nothing else in the netlist changes.
+by finger, as signoff simulates them. Merging also counts the kit model's outer fringe
+capacitance once a device instead of once a finger, as the schematic does, so the unmerged
+netlist simulates a lower f0.
 
     python3 -m lanvara.pex build/extracted/lanvara_core.spice build/extracted/lanvara_core_merged.spice
     python3 -m lanvara.pex wiring build/extracted/lanvara_core.spice [build/extracted/varactor_rings.spice]

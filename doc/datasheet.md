@@ -10,10 +10,13 @@ is static. The core (gm reference, gyrator, negative resistances and varactor ba
 and every figure below marked "extracted" comes from its extracted netlist, with the input
 stage, bias tree and output buffer as schematics.
 
-Not every row of the specification is met. The top of the band misses 2.480 GHz at the slow
-corners, and the rows that follow from it (reach, the main function at ss_hot, noise figure
-at ss_hot) miss there too. Input compression misses -46 dBm at three corners. These rows are
-marked in the tables below with their best figures and are listed in `signoff/pending`.
+Not every row of the specification is met. The top of the band misses 2.480 GHz on slow
+transistors, and at 85 C with 1.08 V on typical transistors too, where the Q search stops at
+2.435 GHz with vtune at vdd in band 3 (doc/crossings.md); no sign-off corner runs that point.
+The rows that follow from the top of the band (reach, the main function at ss_hot, noise figure
+at ss_hot) miss at the slow corners too. Input compression misses -46 dBm at three corners.
+These rows are marked in the tables below with their best figures and are listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -52,7 +55,9 @@ marked in the tables below with their best figures and are listed in `signoff/pe
 ## Electrical characteristics
 
 Each row is the specification's or the project's sign-off row, at each corner where it is
-judged. "extracted" means the whole filter with the core from its extracted layout; "model"
+judged. "extracted" means the whole filter with the core from its extracted layout (Magic's
+netlist with its parallel fingers merged, `make pex`, which counts the kit model's gate fringe
+once a device as the schematic does; Magic's unmerged netlist simulates a lower f0); "model"
 means the Verilog-A resonator model fitted to the extracted core at the same corner, with
 the transistor input stage and buffer around it. The table is generated from the run folders
 of one `signoff run signoff/lanvara.toml` by `python3 -m lanvara.datasheet`.
@@ -123,9 +128,9 @@ with the output's response read out:
    pulls f0 by up to 1.3 percent. Repeat until the code stays put.
 
 At tt the typical Q = 20 setting at 2.44 GHz is band 3, vtune 0.2319 V and code 28; Q = 40 is
-code 32 (benches/held_codes.spice). Codes from about 37 up take the resonator past the edge of oscillation at tt, and
-the top code oscillates at every corner, so the Q code must be limited to the highest code
-whose ringing decays (stab_decaying finds it at each corner).
+code 32 (benches/held_codes.spice). Codes from about 37 up take the resonator past the edge of
+oscillation at tt, and the top codes can oscillate at any corner, so the Q code must be limited
+to the highest code whose ringing decays (stab_decaying finds it at each corner).
 
 The Q code does not hold over temperature. On the slow process the typical Q = 20 code gives
 Q of 13 to 16 at 85 C and oscillates at -20 C (doc/spread.md). The Q code must be trimmed
@@ -145,19 +150,18 @@ tune runs (`make budget-runs`). At the top of the range (band 3, vtune at vdd):
 | ss_cold | -8.8 % | -4.7 % | -4.8 % | +4.1 % | +0.1 % | -14.1 % | 2.422 GHz | -139 MHz |
 | ss_hot | -8.8 % | -4.7 % | -4.8 % | -0.0 % | -1.7 % | -20.0 % | 2.257 GHz | -305 MHz |
 
-Each change is in percent of the schematic's f0 at tt (2.819 GHz at the top of the range),
-with the terms measured one at a time from tt: extraction from the schematic, process from ff
-and ss at 1.2 V and 27 C, supply from tt at 1.08 and 1.32 V, temperature from tt at -20 and
-85 C. The systematic terms add with their signs, and the remainder is their interaction. The
-mismatch of f0 over the 30 samples is 3.18 percent at 3 sigma. At the bottom of the range
-every corner has margin (ff_cold the least, 31 MHz). The Q code covers Q = 20 less mismatch
-and Q = 40 plus mismatch at every corner, with 19 codes to spare above it at ff_cold and 14
-below it at ss_cold. Figures from `python3 -m lanvara.budget` on the CI run of 3795e97
-(extracted core) with the five runs of `make budget-runs` (`make budget` itself reads four,
-without process_ff) and `make -j3 crossings`, made on
-the design of 662fb39, which 3795e97 leaves unchanged; the recipe of `make budget-runs` stops
-after its second run, because tt at 1.08 V misses f0_high, so its last three commands were run
-by hand.
+Each change is in percent of the schematic's f0 at tt (2.819 GHz at the top of the range), with
+the terms measured one at a time from tt: extraction from the schematic, process from ff and ss
+at 1.2 V and 27 C, supply from tt at 1.08 and 1.32 V, temperature from tt at -20 and 85 C. The
+systematic terms add with their signs, and the remainder is their interaction. The mismatch of
+f0 over the 30 samples is 3.18 percent at 3 sigma. At the bottom of the range every corner has
+margin (ff_cold the least, 31 MHz). The Q code covers Q = 20 less mismatch and Q = 40 plus
+mismatch at the four sign-off corners, with 19 codes to spare above it at ff_cold and 14 below
+it at ss_cold. Figures from `python3 -m lanvara.budget` on the CI run of 3795e97 (extracted
+core) with the five runs of `make budget-runs` (`make budget` itself reads four, without
+process_ff) and `make -j3 crossings`, made on the design of 662fb39, which 3795e97 leaves
+unchanged; the recipe of `make budget-runs` stops after its second run, because tt at 1.08 V
+misses f0_high, so its last three commands were run by hand.
 
 ## Curves
 

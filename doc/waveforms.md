@@ -30,14 +30,15 @@ ff_cold x and y settle 13 and 7 mV above the 0.55 V floor of the start-up common
 
 ## Stability runs
 
-The stab deck steps the source by 10 mV at the top code (63). At every corner the negr's
-drain difference grows in about 15 ns into a steady oscillation at f0, 550 to 690 mV
-peak-to-peak over the last 100 ns, since code 63 takes x past 1 at every corner. The stability
-row averages over each RF period and reads only a low-frequency relaxation, of which there is
-none (1.8 mV at most). The top codes are therefore not usable settings, which the datasheet
-must state. stab_decaying runs the highest code whose ringing decays at its own corner: the
-RF ring dies within about 60 ns at every corner and leaves a swing near 1 MHz of 1.7 to
-2.2 mV that decays over the run (0.06 to 0.32 mV over the last 100 ns).
+The stab deck steps the source by 10 mV at the top code (63), with band and vtune at tt's
+Q = 20 setting (band 3, 0.2319 V) at every corner. At every corner the negr's drain difference
+grows in about 15 ns into a steady oscillation at f0, 550 to 690 mV peak-to-peak over the last
+100 ns, since code 63 takes x past 1 at that setting at every corner. The stability row
+averages over each RF period and reads only a low-frequency relaxation, of which there is none
+(1.8 mV at most). The top codes are therefore not usable settings, which the datasheet must
+state. stab_decaying runs the highest code whose ringing decays at its own corner: the RF ring
+dies within about 60 ns at every corner and leaves a swing near 1 MHz of 1.7 to 2.2 mV that
+decays over the run (0.06 to 0.32 mV over the last 100 ns).
 
 ## Response at each corner
 

@@ -24,7 +24,7 @@ The held deck at tt, at the schematic's held codes (band 3, vtune 0.2623 V, code
 
 The last 255 MHz come from the devices themselves. Magic writes every MOS finger as a device of its own, and the kit's model then gives each one the fringe capacitance that it shares out over ng in a multi-finger device. A 4-finger NMOS (8 um, 0.2 um) drawn as four 2 um devices has the same drain current but 19 percent more gate-drain capacitance than the same device with ng=4 (scratch deck at tt). The rfnmos varactors have the same effect through their rfmode=1 terms.
 
-The sign-off therefore simulates Magic's netlist with its parallel fingers merged into multi-finger devices (`make pex`, lanvara/pex.py), which is how the kit's model describes a multi-finger layout, and which also halves the number of devices in every run. RF devices stay finger by finger. At the held codes the merged netlist gives f0 637 MHz below 2.44 GHz and Q 17.8 at the Q = 20 code, against 795 MHz and Q 10.2 for Magic's own netlist (`signoff sim signoff/lanvara.toml held --corner tt`, with and without the `extracted` key). The README gives the whole sign-off on both.
+The sign-off therefore simulates Magic's netlist with its parallel fingers merged into multi-finger devices (`make pex`, lanvara/pex.py), which is how the kit's model describes a multi-finger layout (its outer gate fringe counts once a device, as in the schematic), and which also halves the number of devices in every run. RF devices stay finger by finger. At the held codes the merged netlist gives f0 637 MHz below 2.44 GHz and Q 17.8 at the Q = 20 code, against 795 MHz and Q 10.2 for Magic's own netlist (`signoff sim signoff/lanvara.toml held --corner tt`, with and without the `extracted` key).
 
 ## Cause
 
