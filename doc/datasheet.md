@@ -14,8 +14,8 @@ Not every row of the specification is met. The top of the band misses 2.480 GHz 
 transistors, and at 85 C with 1.08 V on typical transistors too, where the Q search stops at
 2.435 GHz with vtune at vdd in band 3 (doc/crossings.md); no sign-off corner runs that point.
 The rows that follow from the top of the band (reach, the main function at ss_hot, noise figure
-at ss_hot) miss at the slow corners too. Input compression misses -46 dBm at three corners.
-These rows are marked in the tables below with their best figures and are listed in
+at ss_hot) miss at the slow corners too. Input compression misses -46 dBm at every corner on
+the model. These rows are marked in the tables below with their best figures and are listed in
 `signoff/pending`.
 
 ## Block diagram
@@ -208,7 +208,7 @@ fit and the fitted parameters at each corner.
   2.38 GHz at tt, -0.63 mS at ff_cold, with |S11| up to 1.13). The 100 ohm source swamps it,
   but the two-port is not unconditionally stable, and a source of much higher impedance must
   be checked against it.
-- The top Q codes oscillate, and the Q code drifts with temperature (see Trim).
+- The top Q codes can oscillate, and the Q code drifts with temperature (see Trim).
 - vtune is steep over a narrow range (see Trim).
 - Input compression misses -46 dBm at every corner on the model, and on the design of 4b3d7ab
   it missed by 0.1 to 0.7 dB on the transistors (doc/notes/p1db-compression.md).
