@@ -540,4 +540,5 @@ or run that covers it. "signoff" means a bench of
        the kit's gate fringe once a device, so Magic's unmerged netlist simulates a lower f0.
      - lesser
      - pex.py, lanvara.toml, README and datasheet say so; merging matches the schematic.
-     - doc/notes/extraction-parasitics.md (held at tt, merged and unmerged).
+     - doc/notes/extraction-parasitics.md (held at tt on the first drawn core, merged and
+       unmerged).
