@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BLOCK ?= gm_in
 
-.PHONY: all test layout layout-png lvs-netlist pex block typical held-codes crossings spread budget-runs budget curves touchstone model-compression model-codes signoff clean
+.PHONY: all test layout latchup layout-png lvs-netlist pex block typical held-codes crossings spread budget-runs budget curves touchstone model-compression model-codes signoff clean
 
 all: test
 
@@ -34,6 +34,10 @@ pex: layout lvs-netlist
 	  $(CURDIR)/layout/varactor_rings.tcl > rings.log 2>&1
 	$(PYTHON) -m lanvara.pex build/extracted/lanvara_core.spice build/extracted/lanvara_core_merged.spice
 	$(PYTHON) -m lanvara.pex wiring build/extracted/lanvara_core.spice build/extracted/varactor_rings.spice
+
+# the farthest part of the core's N+Activ from a substrate tie, against LU.b's 20 um
+latchup: layout
+	$(PYTHON_EXE) -m lanvara.latchup build/gds/lanvara_core.gds
 
 layout-png:
 	PDK_ROOT=$(PDK_ROOT) $(PYTHON_EXE) layout/lanvara_core.py build/gds/lanvara_core.gds --png doc/lanvara_core_layout.png

@@ -13,6 +13,7 @@ drawn core, and T1 to T5 from one fresh reviewer of the plan's third revision, w
 H1 and H2. V1 records the gate level that rose at 85 C and 1.32 V, and V2 to V6 come from one
 fresh reviewer of its first fix, who read only the specification, the plan and the netlists.
 D1 comes from reading the kit's MOS model against the merged extracted netlist.
+K1 comes from measuring LU.b on each part of the drawn core's N+Activ.
 Runs named "scratch" below were
 made on copies of the decks and cells and are not part of CI.
 Each row gives the failing case, its severity, the fix or the reason for none, and the test
@@ -542,3 +543,12 @@ or run that covers it. "signoff" means a bench of
      - pex.py, lanvara.toml, README and datasheet say so; merging matches the schematic.
      - doc/notes/extraction-parasitics.md (held at tt on the first drawn core, merged and
        unmerged).
+   * - K1
+     - The negr's tail switches, at the right end of the gm reference's NMOS row, reached up to
+       21.53 um from a substrate tie (e60eac2's drawing) against the 20 um of LU.b; the kit's
+       deck, which signoff's drc runs, reads LU.b by whole shape and passed it.
+     - serious
+     - A 14 um ptap1 under band H3's vss track, below the switches; the farthest part of
+       N+Activ now lies 14.50 um from a tie.
+     - tests/test_latchup.py (the drawn core, and strips of known reach); ``make latchup``;
+       doc/notes/latchup-tie-reach.md.

@@ -1151,6 +1151,9 @@ def gm_ref(cv, rows, x, top):
     ties(cv, rows, "H0", "vdd", x - 40.0, x + 40.0)
     ties(cv, rows, "H2", "vss", x - 40.0, x + 40.0)
     ties(cv, rows, "H3", "vss", x - 48.0, x - 40.0)
+    # under the negr's tail switches, the right end of the block, whose N+Activ lies over 20 um
+    # from the ties above and to the left without it (LU.b asks 20 um from each part)
+    ties(cv, rows, "H3", "vss", x + 50.0, x + 64.0)
     cv.rect("NWell", x - 52.0, rows.tracks[("H0", "vdd")] - 0.8, x + 52.0, at["mirror"] + GM_MIRROR[0] / GM_MIRROR[2] + 0.9)
 
     # each net joins its bands on one Metal3 line where no drop is

@@ -41,6 +41,12 @@ Each stage is one plan of bands and rows. Stage y reads bottom up as tails, gate
 
 A leg is added to the mirror array by adding its line to `MIRROR_UNITS`, with its unit size and its gate (ibias or iloc). A row holds at most eight legs, one drain track each; the script stops if a row needs more.
 
+## Substrate ties
+
+Substrate ties are strapped to vss: ptap1 under the vss tracks of each stage's tail band, negx, the negr, the bias block and the gm reference's bands, a ptap1 row under each row of the mirror array, and the guard rings of the varactor cells. The negr's tail switches, at the right end of the gm reference's NMOS row, lie farthest from the other ties and have a 14 um ptap1 of their own under the vss track of the band below them (band H3).
+
+LU.b asks that every part of N+Activ in PWell lie within 20 um of a tie. The kit's KLayout deck, which `signoff run signoff/core.toml` runs for drc, keeps only the N+Activ shapes that no tie's 20 um reach touches, so it passes a shape with one end near a tie and the other beyond. `make latchup` (lanvara/latchup.py) measures each part instead, as the distance from the farthest point of N+Activ to the nearest tie. On the present drawing that is 14.50 um, in the middle of the gm reference's NMOS row; tests/test_latchup.py runs the same measure on the drawn core at every `make test` and fails above 20 um.
+
 ## Wiring and area
 
 `make pex` prints each RF net's extracted wiring beside its budget. Wiring is the net's C elements in Magic's netlist, split into the part to ground and the part to other nets. The varactor cells' own capacitance on yp and yn (gate rings against guard rings and diffusions) comes from a separate extraction of the cells alone and is shown apart, because no placement removes it. The figures below are from `make pex` on the present drawing:
