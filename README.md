@@ -214,7 +214,7 @@ The project needs:
 | IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk) | devices and corners |
 | Python 3 with numpy, scipy, scikit-rf, matplotlib and pytest | measurements, trim searches, the model's fit, the error budget, the datasheet's curves and the tests |
 | make | the commands below |
-| KLayout's Python module (`$PYTHON_EXE`) with the kit's PCells | the layout script |
+| KLayout's Python module (`$PYTHON_EXE`) with the kit's PCells | the layout script and the tie-reach measure (`make latchup`, tests/test_latchup.py) |
 
 ## Commands
 
