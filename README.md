@@ -89,9 +89,9 @@ These choices differ from the plan, each with its reason in doc/notes/ or doc/de
 build/gds/lanvara_core.gds), around x and y: each of x and y is a pair of straight bars, each
 pair's coupling caps sit above the pair with the gate node on the top plate, the negr and the
 bank sit over y, negx under x, and the mirror array and the gm reference stand apart below.
-doc/layout.md gives the floorplan, how each matched group is placed and how far the substrate ties reach. The core is 121.15 um
-by 202.02 um, 24,475 um2, against 15,000 um2 aimed at (core_area, on the pending list). The
-plot above comes from `make layout-png`.
+doc/layout.md gives the floorplan, how each matched group is placed and how far the
+substrate ties reach. The core is 121.15 um by 202.02 um, 24,475 um2, against 15,000 um2
+aimed at (core_area, on the pending list). The plot above comes from `make layout-png`.
 
 `make pex` prints each RF net's extracted wiring beside its budget, the varactor cells' own
 capacitance on y apart. On commit 593514a's drawing, per side, in fF:
@@ -235,7 +235,7 @@ Other targets:
 | `make layout` | draws the core into build/gds/lanvara_core.gds |
 | `make lvs-netlist` | copies of the core cells without the wiring budget's wire loads, under build/lvs, which signoff/core.toml compares with the layout |
 | `make pex` | the layout, Magic's netlist of the core (`signoff extract`), the same with its parallel fingers merged, which the sign-off simulates, and the table of each RF net's extracted wiring beside its budget |
-| `make latchup` | the farthest part of the core's N+Activ from a substrate tie, against the 20 um of LU.b, which the kit's deck reads by whole shape (lanvara/latchup.py; doc/layout.md) |
+| `make latchup` | the farthest part of the core's N+Activ from a substrate tie, against the 20 um of LU.b (lanvara/latchup.py; doc/layout.md) |
 | `make layout-png` | redraws doc/lanvara_core_layout.png |
 | `make held-codes` | regenerates `benches/held_codes.spice`, the typical codes that the mismatch, power, start-up and stability decks hold, searched on the merged extracted core |
 | `make block BLOCK=gm_in CORNER=ss_hot` | one block's own bench under `benches/blocks/` at one corner (core_cm is the x and y common-mode impedance at codes 0 and 63, negr_admittance the negr's admittance at y against code) |

@@ -1,6 +1,6 @@
 # N+Activ beyond the 20 um of LU.b at the right end of the gm reference
 
-LU.b asks that every portion of N+Activ in PWell lie within 20 um of a substrate tie. The gm reference's NMOS row ends at the right with XNpush and the negr's tail switches, and the nearest ties to them were the mirror array's lowest tie row above and the reference's H2 tie, which ends at x = 93.1 um. The far corner of the widest switch lay 21.53 um from a tie (`python3 -m lanvara.latchup` on e60eac2's drawing).
+LU.b asks that every portion of N+Activ in PWell lie within 20 um of a substrate tie. The gm reference's NMOS row ends at the right with XNpush and the negr's tail switches, and the nearest ties to them were the mirror array's lowest tie row above and the reference's H2 tie, which ends at x = 93.1 um. The far corner of the widest switch lay 21.53 um from a tie (lanvara/latchup.py on e60eac2's drawing).
 
 The kit's KLayout deck, which `signoff run signoff/core.toml` runs for drc, reads LU.b by whole shape: it keeps only the N+Activ shapes that no sized tie touches. Each switch's active reached within 20 um of a tie with some part, so drc passed.
 
